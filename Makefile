@@ -1,0 +1,40 @@
+# Hespeak: lna_core on IHP SG13G2
+PYTHON ?= python3
+KLAYOUT ?= klayout
+VENV := build/venv
+PY := $(VENV)/bin/python
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+SIZING := design/lna_sizing.toml
+
+.PHONY: all netlist layout signoff test lock clean
+
+all: netlist layout signoff
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+netlist:
+	$(PYTHON) -m hespeak.netlist $(SIZING) cells/lna_core.spice
+
+layout:
+	$(KLAYOUT) -zz -r hespeak/layout/build.py -rd sizing=$(SIZING) -rd output=build/gds/lna_core.gds
+
+signoff: netlist layout
+	signoff run signoff/lna.toml
+
+test: $(VENV)/installed
+	$(PY) -m pytest -q tests
+
+# copies the locked specification; CI never runs this
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,140 @@
+Design review findings
+======================
+
+The plan's design review raised eight findings (R1 to R8) against the T-coil cascode LNA before
+any design work started. The table below gives, for each finding, the failing case, how the
+project answers it and which test, make target or signoff row covers it. Where the covering part
+is not built yet, the key it carries in the project's open-items list is given instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 30 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1, gain law
+     - The plan used the inductive-degeneration law (fT/f)(RL/Rs). With the real part set by RF,
+       a direct match gives S21 = -(gm Rs - 1) ZL/Rs, which is zero at gm = 20 mS for any load.
+     - High
+     - The gain is budgeted with gm² Rg Rd (about 21,200 ohm² at 21.7 mS for 10 dB). A gain
+       mechanism must be shown on an ideal-coil bench at tt and slow_hot before the coil model
+       or the layout is trusted.
+     - Not built yet (``hespeak:check:peaking_equations``, ``lna:spec:s21_min``).
+   * - R2, gate resistance
+     - sg13_lv_nmos defaults to rfmode=0, where the gate resistance is zero. A plain cascode
+       read 4.5 to 4.8 dB NF at rfmode=0 and 5.9 to 6.4 dB at rfmode=1, and the default
+       KLayout-PEX mode extracts capacitance only.
+     - High
+     - M1 and M2 use the kit's RF MOS device with rfmode=1. The NF budget adds the
+       feedback-match floor, coil loss and device terms, and extraction runs in RC mode.
+     - Not built yet (``hespeak:check:noise_sizing``, ``hespeak:check:extracted_rfmode``,
+       ``lna:spec:nf_max``). M1 and M2 already carry rfmode=1 in the lna_core netlist, and lvs
+       holds the layout to it.
+   * - R3, worst supply current
+     - Constant-gm current goes as 1/(mu R²), and the locked corners pair hot with high R and
+       cold with low R. At ss, 85 C and res bcs the total rose to 4.4 to 5.0 mA against 3.1 to
+       3.35 mA at tt.
+     - High
+     - A fourth corner, hot_lowres (ss, 1.26 V, 85 C, res and cap bcs), is in the
+       specification, and the tt total is aimed at about 2.7 mA. Benches will bias lna_core
+       from a schematic constant-gm reference until bias_cgm exists.
+     - Not built yet (``lna:spec:idd``, ``hespeak:cell:bias_cgm``, ``hespeak:run:crossings``).
+   * - R4, mismatch and bias current
+     - The kit adds a 2 nm length error per instance (1.5 % of current at L = 0.13 um) that area
+       does not average. Over 200 samples M1's current spread was 3.79 % with a 7 um replica and
+       still 2.30 % at 600 um, before the reference and mirror add theirs.
+     - High
+     - The spread is budgeted term by term from the kit's coefficients. M1 and the replica are
+       repeated instances, the replica carries the reference core's current or a longer L at the
+       same VGS, and the PMOS mirror and core devices are long-channel.
+     - Not built yet (``lna:spec:id_spread``, ``hespeak:cell:bias_cgm``).
+   * - R5, 40-sample estimate
+     - With 40 samples the sample sigma has an 11 % relative error. A true 3.6 % spread passes
+       28 % of the time and a true 3.0 % fails 15 % of the time, so renumbering devices can flip
+       the row.
+     - Medium
+     - We design to a spread of 2.8 % or less. Before a release, ``make mc`` with 300 samples
+       must show a 95 % upper bound (sample sigma times 1.072) of at most 0.0333. The datasheet
+       quotes the 40-sample figure with its interval.
+     - Not built yet (``hespeak:check:spread_bound``, ``hespeak:run:mc``).
+   * - R6, cascode headroom
+     - M2's VGS with body effect is 0.75 to 0.9 V. At slow_hot M1's VDS was 0.24 V with a 20 um
+       M2 and 0.37 V at 40 um, costing 8 to 17 % of gm, and a diode replica put the mirror
+       ratio off by 9 to 21 %.
+     - High
+     - M2 is 42 um wide in six fingers, and C1 is trimmed with MIM rather than with a smaller
+       M2. VDS1 - VDsat1 must stay at least 0.1 V at every corner as an optimiser constraint
+       read from .op, and the replica is cascoded.
+     - tests/test_sizing.py refuses m2.w_um under 40 um. The rest is not built yet
+       (``hespeak:check:headroom``).
+   * - R7, start-up bench
+     - Measured against its own final value, a dead reference passes on leakage. A constant-gm
+       core with no start-up device still started from leakage and ramp displacement current
+       (57 ns at tt, 5 us at ss and -40 C).
+     - High
+     - The bench measures against the on-state current from an .op with nodesets at the same
+       corner, so a run that never arrives voids the measure. A fault that removes the start-up
+       device must fail the startup row.
+     - Not built yet (``lna:spec:startup``, ``hespeak:fault:startup_device_removed``).
+   * - R8, spiral model
+     - The Python and SPICE forms share their equations, so a common slip passes both. Reading d
+       as the outer diameter halves L (106 pH for 215 pH), and a subcircuit declared LA LB LC
+       puts the centre tap on an end net of the extracted ``inductor3 LA LC LB sub``.
+     - Medium
+     - The model is anchored to the kit's lEstim and rEstim at the PCell default within 10 %,
+       declared as ``inductor3 LA LC LB SUB`` with SI parameters, and compared through a
+       KLayout-PEX extracted one-coil cell.
+     - Not built yet (``hespeak:check:spiral_model``).
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan found five more cases. They came from reading the plan alone, and
+nothing was simulated for them. Each gives the rule the part must keep when it is built.
+
+NF at hot corners
+   If the noise bench holds the 50 ohm source at circuit temperature, NF at 85 C reads low. A
+   slow_hot reading of 4.5 dB is really 5.1 dB.
+
+   :Rule: The added noise is referred to a 50 ohm source at 290 K at every corner. The NF
+          reduction is tested on a matched attenuator at 85 C against
+          F = 1 + (L - 1) x 358/290.
+   :Status: Not built yet (``hespeak:case:nf_290k``).
+
+Corner crossings
+   ``make crossings`` runs only the dc bench, which has no limit for a single run. The crossing
+   of ss at -40 C and 1.14 V is therefore never judged.
+
+   :Rule: The rf, ip3 and startup benches run at every crossing and are held to the sign-off
+          limits.
+   :Status: Not built yet (``hespeak:run:crossings``).
+
+Supply lead
+   M2's gate and LL share VDD, and the plan had no decoupling on it. A 1 nH lead is
+   41 ohm at 6.5 GHz, which puts signal on the cascode gate.
+
+   So far lna_core carries two cap_cmim of 40 um x 40 um (about 2.4 pF each, 4.8 pF in all) from
+   VDD to VSS beside LL's return. They are XCDEC1 and XCDEC2 in the netlist, are drawn in the
+   layout and are held by lvs. The largest supply-lead inductance is not stated yet, and no rf
+   or ip3 bench includes the lead.
+
+   :Status: Still open (``hespeak:case:supply_lead``).
+
+Coil resistance over temperature
+   The coil model's resistances have no temperature coefficient. Aluminium's is about
+   0.39 %/K, which gives about +23 % at 85 C and -26 % at -40 C.
+
+   :Rule: Coil resistances carry the metal's temperature coefficient, skin depth included. R and
+          Q are tested at -40, 27 and 85 C.
+   :Status: Not built yet (``hespeak:case:coil_tempco``).
+
+Slow supply ramp
+   A start-up bench with only a 1 us ramp can pass a start-up circuit that relies on the ramp's
+   displacement current.
+
+   :Rule: The 1 us case stays, and a 10 ms ramp and a release from a forced zero-current state
+          at full VDD are added, each at every corner.
+   :Status: Not built yet (``hespeak:case:startup_slow_ramp``).

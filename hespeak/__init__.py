@@ -1,0 +1,1 @@
+"""T-coil cascode LNA for the IHP SG13G2 open PDK."""

@@ -1,0 +1,300 @@
+"""Layout of lna_core from the sizing file, with the kit's SG13_dev PCells."""
+
+import klayout.db as db
+
+from .geometry import Canvas, instance_box, instance_pins, instance_texts, snap, um
+
+TM1_PIN = (126, 2)
+TM2_PIN = (134, 2)
+M1_PIN = (8, 2)
+IND_TEXT = (27, 25)
+IND = (27, 0)
+M5 = (67, 0)
+TM1 = (126, 0)
+CONT = (6, 0)
+
+COIL_ROW_Y = 120.0
+COIL_GAP = 4.0
+DEVICE_Y = 82.0
+G1_Y = 72.0
+NRF_Y = 43.0
+VSS_RAIL_Y = 20.0
+VDD_BUS_Y = 10.0
+
+
+def coil_terminals(canvas, instance):
+    """Lead boxes of a coil PCell, as name -> (level, box)."""
+    texts = instance_texts(canvas, instance, IND_TEXT)
+    leads = [(6, box) for box in instance_pins(canvas, instance, TM1_PIN)]
+    leads += [(7, box) for box in instance_pins(canvas, instance, TM2_PIN)]
+    found = {}
+    for name, point in texts.items():
+        for level, box in leads:
+            if box.left <= point.x <= box.right and box.bottom - 0.01 <= point.y <= box.top + 0.01:
+                found[name] = (level, box)
+    return found
+
+
+def place_coil(canvas, kind, coil, left):
+    params = {"w": um(coil.w_um), "s": um(coil.s_um), "d": um(coil.d_um), "nr_r": coil.turns}
+    probe = canvas.pcell(kind, params, 0.0, COIL_ROW_Y)
+    half = instance_box(canvas, probe, IND).width() / 2
+    probe.delete()
+    instance = canvas.pcell(kind, params, left + half, COIL_ROW_Y)
+    return instance, left + 2 * half
+
+
+class Rfnmos:
+    """An rfnmos PCell with its source, drain and gate strips brought out."""
+
+    STRIP_PITCH = 0.52
+    STRIP_BOTTOM = 1.30
+    STRIP_HEIGHT = 0.20
+
+    def __init__(self, canvas, mos, x, y):
+        finger = mos.w_um / mos.ng
+        params = {"w": um(mos.w_um), "ws": um(finger), "ng": str(mos.ng), "l": um(mos.l_um)}
+        self.canvas = canvas
+        self.instance = canvas.pcell("rfnmos", params, x, y)
+        self.x, self.y = x, y
+        self.ng = mos.ng
+        self.strip_right = 1.09 + finger
+        self.width = 2.28 + finger
+        self.height = 5.92
+        self.source_bar = (x + 1.5, x + 2.1)
+        self.drain_bar = (x + self.strip_right - 0.8, x + self.strip_right - 0.2)
+
+    def strip(self, index):
+        bottom = self.y + self.STRIP_BOTTOM + index * self.STRIP_PITCH
+        return bottom, bottom + self.STRIP_HEIGHT
+
+    def _bar(self, bar, first, top):
+        left, right = bar
+        bottom = self.strip(first)[0]
+        self.canvas.metal(3, left, bottom, right, top)
+        for index in range(first, self.ng + 1, 2):
+            strip_bottom, _ = self.strip(index)
+            centre = (left + right) / 2
+            self.canvas.box((29, 0), centre - 0.095, strip_bottom + 0.005, centre + 0.095, strip_bottom + 0.195)
+
+    def source(self, top):
+        """Metal3 bar over the source strips, from the lowest strip up to top."""
+        self._bar(self.source_bar, 0, top)
+
+    def drain(self, top):
+        """Metal3 bar over the drain strips, from the lowest drain strip up to top."""
+        self._bar(self.drain_bar, 1, top)
+
+    def source_to_ring(self):
+        """Tie the source bar to the PCell's own guard ring at its bottom side."""
+        left, right = self.source_bar
+        canvas = self.canvas
+        canvas.metal(3, left, self.y + 0.05, right, self.strip(0)[1])
+        canvas.metal(2, left - 0.05, self.y + 0.05, right + 0.05, self.y + 0.33)
+        canvas.box((29, 0), left + 0.06, self.y + 0.095, left + 0.25, self.y + 0.285)
+        canvas.box((19, 0), right - 0.25, self.y + 0.095, right - 0.06, self.y + 0.285)
+
+    def gate(self, exit_left, exit_right, bottom):
+        """Metal2 bar on the gate ring's bottom side and an exit down to bottom."""
+        canvas = self.canvas
+        bar_left, bar_right = self.x + 2.6, self.x + self.strip_right - 1.0
+        canvas.metal(2, bar_left, self.y + 0.72, bar_right, self.y + 1.00)
+        cut = bar_left + 0.1
+        while cut + 0.19 <= bar_right - 0.1:
+            canvas.box((19, 0), cut, self.y + 0.765, cut + 0.19, self.y + 0.955)
+            cut += 0.41
+        canvas.metal(2, self.x + exit_left, bottom, self.x + exit_right, self.y + 1.00)
+
+
+def ptap(canvas, x, y, width, length):
+    return canvas.pcell("ptap1", {"w": um(width), "l": um(length)}, x, y)
+
+
+def ring_length(canvas, wanted):
+    """Shortest ptap1 length from wanted up whose contacts sit 0.11 um or more from its ends."""
+    length = snap(wanted)
+    for _ in range(40):
+        probe = ptap(canvas, 0.0, -1000.0, 1.0, length)
+        contacts = instance_box(canvas, probe, CONT)
+        probe.delete()
+        if contacts.bottom - (-1000.0) >= 0.11 and (-1000.0 + length) - contacts.top >= 0.11:
+            return length
+        length = snap(length + 0.01)
+    raise RuntimeError(f"no ptap1 length near {wanted} um keeps its contacts off the ends")
+
+
+def guard_ring(canvas, left, bottom, right, top):
+    """Closed ptap ring of 1 um wide ptap1 segments; returns its outer box."""
+    side = ring_length(canvas, top - bottom)
+    top = bottom + side
+    span = ring_length(canvas, right - left + 2.0)
+    right = left + span - 2.0
+    ptap(canvas, left - 1.0, bottom - 1.0, span, 1.0)
+    ptap(canvas, left - 1.0, top, span, 1.0)
+    ptap(canvas, left - 1.0, bottom, 1.0, side)
+    ptap(canvas, right, bottom, 1.0, side)
+
+    # Metal1 over the whole ring, since the segments' own Metal1 leaves notches at the corners
+    for box in ((left - 1.0, bottom - 1.0, right + 1.0, bottom), (left - 1.0, top, right + 1.0, top + 1.0),
+                (left - 1.0, bottom - 1.0, left, top + 1.0), (right, bottom - 1.0, right + 1.0, top + 1.0)):
+        canvas.metal(1, box[0] + 0.03, box[1] + 0.03, box[2] - 0.03, box[3] - 0.03)
+    return db.DBox(left - 1.0, bottom - 1.0, right + 1.0, top + 1.0)
+
+
+def mim(canvas, cap, x, y):
+    instance = canvas.pcell("cmim", {"w": um(cap.w_um), "l": um(cap.l_um)}, x, y)
+    return instance_box(canvas, instance, TM1), instance_box(canvas, instance, M5)
+
+
+def resistor(canvas, kind, res, x, y):
+    """Vertical rppd or rhigh whose body starts at y; returns its bottom and top pads."""
+    instance = canvas.pcell(kind, {"w": um(res.w_um), "l": um(res.l_um)}, x, y)
+    pads = sorted(instance_pins(canvas, instance, M1_PIN), key=lambda box: box.bottom)
+    return pads[0], pads[-1]
+
+
+def tm2_to_tm1(canvas, left, bottom, right, top):
+    canvas.metal(6, left, bottom, right, top)
+    canvas.metal(7, left, bottom, right, top)
+    canvas.cuts(6, left, bottom, right, top)
+
+
+def draw(sizing):
+    canvas = Canvas("lna_core")
+
+    # coil row
+    l34, right = place_coil(canvas, "inductor3", sizing.l34, 0.0)
+    l12, right = place_coil(canvas, "inductor3", sizing.l12, right + COIL_GAP)
+    ll, right = place_coil(canvas, "inductor2", sizing.ll, right + COIL_GAP)
+    input_leads = coil_terminals(canvas, l34)
+    output_leads = coil_terminals(canvas, l12)
+    load_leads = coil_terminals(canvas, ll)
+    lead_top = COIL_ROW_Y + 1.0
+
+    # RFIN
+    rfin = input_leads["LA"][1]
+    canvas.metal(6, rfin.left, 60.0, rfin.right, lead_top)
+    canvas.label(6, "RFIN", rfin.left, 60.0, rfin.right, 64.0)
+
+    # gate blocking capacitor under the input coil's far end
+    nin = input_leads["LB"][1]
+    cb_x = nin.center().x - sizing.cb.w_um / 2
+    cb_top, cb_bottom = mim(canvas, sizing.cb, cb_x, COIL_ROW_Y - 8.0 - sizing.cb.l_um)
+    canvas.metal(6, nin.left, cb_top.top - 2.0, nin.right, lead_top)
+
+    # feedback DC block, its top plate on the input coil's centre tap
+    tap = input_leads["LC"][1]
+    cf_x = cb_bottom.right + 3.0 + 0.6
+    cf_top, cf_bottom = mim(canvas, sizing.cf, cf_x, COIL_ROW_Y - 12.0 - sizing.cf.l_um)
+    tab_centre = cf_top.center().x
+    canvas.metal(7, tap.left, COIL_ROW_Y - 6.5, tap.right, lead_top)
+    canvas.metal(7, tap.left, COIL_ROW_Y - 6.5, tab_centre + 5.0, COIL_ROW_Y - 2.5)
+    canvas.metal(6, tab_centre - 5.0, cf_top.top - 1.0, tab_centre + 5.0, COIL_ROW_Y - 2.5)
+    tm2_to_tm1(canvas, tab_centre - 5.0, COIL_ROW_Y - 6.5, tab_centre + 5.0, COIL_ROW_Y - 2.5)
+
+    # cascode pair, M2's drain under the output coil's first lead
+    drain_lead = output_leads["LA"][1]
+    probe_width = 2.28 + sizing.m2.w_um / sizing.m2.ng
+    m2_x = snap(drain_lead.center().x - (1.09 + sizing.m2.w_um / sizing.m2.ng - 0.5))
+    m1_width = 2.28 + sizing.m1.w_um / sizing.m1.ng
+    ring_right_outer = m2_x - 0.5
+    m1_x = snap(ring_right_outer - 2.0 - m1_width)
+    m1 = Rfnmos(canvas, sizing.m1, m1_x, DEVICE_Y)
+    m2 = Rfnmos(canvas, sizing.m2, m2_x, DEVICE_Y)
+    assert abs(m2.width - probe_width) < 1e-9
+    ring = guard_ring(canvas, m1_x - 1.0, DEVICE_Y - 1.0, m1_x + m1.width + 1.0, DEVICE_Y + m1.height + 1.0)
+
+    # ties of both PCell guard rings to the outer ring
+    canvas.metal(1, ring.left + 0.5, DEVICE_Y + 2.0, m1_x + 0.3, DEVICE_Y + 4.0)
+    canvas.metal(1, ring.right - 0.5, DEVICE_Y + 2.0, m2_x + 0.3, DEVICE_Y + 4.0)
+
+    # M1 source to ground, M1 drain to M2 source
+    link_bottom, link_top = DEVICE_Y + 6.6, DEVICE_Y + 7.2
+    m1.source(m1.strip(m1.ng)[1])
+    m1.source_to_ring()
+    m1.drain(link_top)
+    m2.source(link_top)
+    canvas.metal(3, m1.drain_bar[0], link_bottom, m2.source_bar[1], link_top)
+
+    # M2 drain up to the output coil
+    stack_left, stack_right = drain_lead.center().x - 1.0, drain_lead.center().x + 1.0
+    m2.drain(DEVICE_Y + 8.6)
+    canvas.stack(3, 6, stack_left, DEVICE_Y + 6.6, stack_right, DEVICE_Y + 8.6)
+    canvas.metal(6, drain_lead.left, DEVICE_Y + 6.6, drain_lead.right, lead_top)
+
+    # M1 gate: blocking capacitor bottom plate and the bias feed
+    m1.gate(4.0, 6.0, G1_Y - 1.8)
+    canvas.stack(2, 5, m1_x + 3.5, G1_Y - 0.5, m1_x + 6.5, G1_Y + 2.5)
+    canvas.metal(5, cb_bottom.right - 6.0, G1_Y, m1_x + 6.5, G1_Y + 2.0)
+    canvas.metal(5, cb_bottom.right - 6.0, G1_Y, cb_bottom.right - 2.0, cb_bottom.bottom + 0.5)
+    rb_x = m1_x + 5.0 - sizing.rb.w_um / 2
+    rb_bottom, rb_top = resistor(canvas, "rhigh", sizing.rb, rb_x, G1_Y - 2.5 - sizing.rb.l_um)
+    centre = rb_top.center()
+    canvas.metal(2, m1_x + 4.0, rb_top.bottom, m1_x + 6.0, G1_Y - 1.8)
+    canvas.box((19, 0), centre.x - 0.095, centre.y - 0.095, centre.x + 0.095, centre.y + 0.095)
+    canvas.metal(1, rb_bottom.left, rb_bottom.bottom - 4.0, rb_bottom.right, rb_bottom.top)
+    canvas.label(1, "VB", rb_bottom.left, rb_bottom.bottom - 4.0, rb_bottom.right, rb_bottom.bottom - 2.0)
+
+    # output DC block under the output coil's second lead
+    nout = output_leads["LB"][1]
+    cout_x = nout.center().x - sizing.cout.w_um / 2
+    cout_top, cout_bottom = mim(canvas, sizing.cout, cout_x, COIL_ROW_Y - 8.0 - sizing.cout.l_um)
+    canvas.metal(6, nout.left, cout_top.top - 2.0, nout.right, lead_top)
+    rfout = cout_bottom.center().x
+    canvas.metal(5, rfout - 2.0, 60.0, rfout + 2.0, cout_bottom.bottom + 0.5)
+    canvas.label(5, "RFOUT", rfout - 2.0, 60.0, rfout + 2.0, 63.0)
+
+    # feedback resistor beside the output DC block
+    rf_x = cout_bottom.right + 4.0
+    rf_bottom, rf_top = resistor(canvas, "rppd", sizing.rf, rf_x, 96.0 - sizing.rf.l_um)
+    canvas.metal(6, cout_top.right - 2.0, 100.0, rf_x + sizing.rf.w_um + 1.5, 104.0)
+    canvas.stack(1, 6, rf_x - 1.0, rf_top.bottom, rf_x + sizing.rf.w_um + 1.5, 104.0)
+    canvas.stack(1, 4, rf_x - 1.0, rf_bottom.bottom - 4.0, rf_x + sizing.rf.w_um + 1.5, rf_bottom.top)
+
+    # NRF on Metal4 back to the feedback DC block
+    nrf_left = cf_bottom.left + 1.0
+    canvas.metal(4, rf_x - 1.0, NRF_Y, rf_x + 1.0, rf_bottom.bottom - 4.0)
+    canvas.metal(4, nrf_left, NRF_Y, rf_x + 1.0, NRF_Y + 2.0)
+    canvas.metal(4, nrf_left, NRF_Y, nrf_left + 2.0, cf_bottom.bottom + 4.5)
+    canvas.stack(4, 5, nrf_left, cf_bottom.bottom + 0.5, nrf_left + 4.0, cf_bottom.bottom + 4.5)
+
+    # tap of the output coil to the series peaking coil
+    tapout = output_leads["LC"][1]
+    peaking = load_leads["LA"][1]
+    canvas.metal(7, tapout.left, COIL_ROW_Y - 7.0, tapout.right, lead_top)
+    canvas.metal(7, tapout.left, COIL_ROW_Y - 7.0, peaking.right, COIL_ROW_Y - 3.0)
+    canvas.metal(6, peaking.left, COIL_ROW_Y - 7.0, peaking.right, lead_top)
+    canvas.cuts(6, peaking.left, COIL_ROW_Y - 7.0, peaking.right, COIL_ROW_Y - 3.0)
+
+    # decoupling between the feedback resistor and the peaking coil
+    supply = load_leads["LB"][1]
+    rail_right = rf_x + 8.0
+    decoupling = []
+    for index in range(sizing.cdec.count):
+        x = rf_x + 8.0 + index * (sizing.cdec.w_um + 6.0)
+        decoupling.append(mim(canvas, sizing.cdec, x, 60.0))
+        rail_right = x + sizing.cdec.w_um + 2.0
+
+    # VSS rail of substrate ties
+    rail_left = ring.left - 1.0
+    ptap(canvas, rail_left, VSS_RAIL_Y, snap(rail_right - rail_left), 2.0)
+    canvas.metal(1, ring.left, VSS_RAIL_Y + 1.0, ring.left + 1.0, ring.bottom + 0.5)
+    canvas.label(1, "VSS", rail_left + 0.5, VSS_RAIL_Y + 0.3, rail_left + 3.0, VSS_RAIL_Y + 1.7)
+    for top_plate, bottom_plate in decoupling:
+        canvas.metal(5, bottom_plate.left + 2.0, VSS_RAIL_Y, bottom_plate.left + 6.0, bottom_plate.bottom + 0.5)
+        canvas.stack(1, 5, bottom_plate.left + 2.0, VSS_RAIL_Y, bottom_plate.left + 6.0, VSS_RAIL_Y + 2.0)
+
+    # VDD bus on TopMetal2: peaking coil, decoupling and M2's gate
+    bus_bottom, bus_top = VDD_BUS_Y, VDD_BUS_Y + 5.0
+    canvas.metal(7, m2_x + 2.5, bus_bottom, supply.right, bus_top)
+    canvas.metal(6, supply.left, bus_bottom, supply.right, lead_top)
+    canvas.cuts(6, supply.left, bus_bottom, supply.right, bus_top)
+    canvas.label(6, "VDD", supply.left, bus_top + 2.0, supply.right, bus_top + 5.0)
+    for top_plate, bottom_plate in decoupling:
+        centre = top_plate.center().x
+        canvas.metal(6, centre - 2.5, bus_bottom, centre + 2.5, top_plate.bottom + 1.0)
+        canvas.cuts(6, centre - 2.5, bus_bottom, centre + 2.5, bus_top)
+    m2.gate(3.0, 5.0, bus_bottom)
+    canvas.stack(2, 7, m2_x + 2.5, bus_bottom, m2_x + 5.5, bus_top)
+
+    return canvas

@@ -1,0 +1,293 @@
+"""Sizes of lna_core, read and checked from design/lna_sizing.toml."""
+
+# KLayout's own Python imports this module too, so it stays on the standard library.
+import math
+import tomllib
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+# transistors, sg13_lv_nmos
+MOS_FINGERS = 6
+MOS_L_MIN_UM = 0.13
+MOS_FINGER_W_MIN_UM = 0.15
+
+# The cascode runs out of headroom at slow_hot below this width.
+CASCODE_W_MIN_UM = 40.0
+
+# coils, inductor2 and inductor3
+COIL_W_MIN_UM = 2.0
+COIL_S_MIN_UM = 2.1
+COIL_GRID_UM = 0.01
+INDUCTOR2_TURNS_MIN = 1
+INDUCTOR3_TURNS_MIN = 2
+
+# resistors
+RPPD_W_MIN_UM = 0.5
+RPPD_L_MIN_UM = 0.5
+RHIGH_W_MIN_UM = 0.5
+RHIGH_L_MIN_UM = 0.96
+
+# capacitors, cap_cmim
+CMIM_SIDE_MIN_UM = 1.14
+CMIM_PF_PER_UM2 = 1.5e-3
+CMIM_MAX_PF = 8.0
+DECOUPLING_COUNT_MIN = 1
+
+# rounding as in the kit PCells
+_KIT_IGRID = 1.0 / COIL_GRID_UM
+_KIT_EPSILON = 0.001
+
+# Bounds are compared with this much slack so that a value typed at the bound
+# is not refused over float noise (0.9 / 6 and the like).
+_SLACK = 1e-9
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Mos:
+    w_um: float
+    l_um: float
+    ng: int
+
+
+@dataclass(frozen=True)
+class Coil:
+    w_um: float
+    s_um: float
+    d_um: float
+    turns: int
+    target_nh: float
+
+
+@dataclass(frozen=True)
+class Resistor:
+    w_um: float
+    l_um: float
+
+
+@dataclass(frozen=True)
+class Mim:
+    w_um: float
+    l_um: float
+
+
+@dataclass(frozen=True)
+class MimBank:
+    w_um: float
+    l_um: float
+    count: int
+
+
+@dataclass(frozen=True)
+class Sizing:
+    m1: Mos
+    m2: Mos
+    l34: Coil
+    l12: Coil
+    ll: Coil
+    rf: Resistor
+    rb: Resistor
+    cb: Mim
+    cf: Mim
+    cout: Mim
+    cdec: MimBank
+
+
+_COIL_CELLS = {"l34": "inductor3", "l12": "inductor3", "ll": "inductor2"}
+_COIL_TURNS_MIN = {"inductor2": INDUCTOR2_TURNS_MIN, "inductor3": INDUCTOR3_TURNS_MIN}
+
+
+def _grid_fix(value):
+    return int(math.floor(value * _KIT_IGRID + _KIT_EPSILON)) * COIL_GRID_UM
+
+
+# This is inductor_minD from the kit's ihp/utility_functions.py, GridFix included
+# (a floor with a small nudge, not a rounding). Keep its arithmetic as it is: the
+# PCell silently enlarges a smaller d to this value, and the layout would then no
+# longer match the netlist.
+def coil_min_d_um(w_um, s_um, turns):
+    sqrt2 = math.sqrt(2)
+
+    if turns == 1:
+        return _grid_fix((s_um + w_um + w_um) * (1 + sqrt2) / 2 + COIL_GRID_UM * 2) * 2
+    if turns == 2:
+        return _grid_fix(
+            (_grid_fix(w_um / sqrt2 + s_um / 2) + _grid_fix(s_um * 0.4143) + 0.02 + w_um)
+            * 2 * (1 + sqrt2) + 0.01
+        )
+    if turns > 2:
+        return _grid_fix(
+            ((_grid_fix(w_um / sqrt2 + s_um / 2) + _grid_fix(s_um * 0.4143)) * 2 + 2 * s_um + 4 * w_um)
+            * (1 + sqrt2)
+        )
+    return 0.0
+
+
+def load(path):
+    source = str(path)
+
+    def fail(message):
+        return SizingError(f"{source}: {message}")
+
+    try:
+        raw = Path(path).read_bytes()
+    except FileNotFoundError:
+        raise fail("no such file") from None
+    except OSError as error:
+        raise fail(f"cannot read the file ({error.strerror or error})") from None
+
+    try:
+        document = tomllib.loads(raw.decode("utf-8"))
+    except UnicodeDecodeError:
+        raise fail("not UTF-8 text") from None
+    except tomllib.TOMLDecodeError as error:
+        raise fail(f"not valid TOML ({error})") from None
+
+    sizing = _read_sizing(document, fail)
+    _check_bounds(sizing, fail)
+    return sizing
+
+
+# reading and typing
+def _read_sizing(document, fail):
+    parts = fields(Sizing)
+    known = {part.name for part in parts}
+    for name, value in document.items():
+        if name not in known:
+            if isinstance(value, dict):
+                raise fail(f"unknown table [{name}]")
+            raise fail(f"unknown key {name}")
+
+    tables = {}
+    for part in parts:
+        if part.name not in document:
+            raise fail(f"table [{part.name}] is missing")
+        table = document[part.name]
+        if not isinstance(table, dict):
+            raise fail(f"{part.name} is not a table")
+        tables[part.name] = _read_table(part.name, table, part.type, fail)
+    return Sizing(**tables)
+
+
+def _read_table(name, table, kind, fail):
+    entries = fields(kind)
+    known = {entry.name for entry in entries}
+    for key in table:
+        if key not in known:
+            raise fail(f"unknown key {name}.{key}")
+
+    values = {}
+    for entry in entries:
+        dotted = f"{name}.{entry.name}"
+        if entry.name not in table:
+            raise fail(f"{dotted} is missing")
+        values[entry.name] = _read_value(dotted, table[entry.name], entry.type is int, fail)
+    return kind(**values)
+
+
+def _read_value(dotted, value, whole, fail):
+    wanted = "an integer" if whole else "a number"
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise fail(f"{dotted} = {_show(value)} is not {wanted}")
+    if whole and not isinstance(value, int):
+        raise fail(f"{dotted} = {_show(value)} is not {wanted}")
+
+    if not whole:
+        try:
+            value = float(value)
+        except OverflowError:
+            raise fail(f"{dotted} = {value} is not finite") from None
+        if not math.isfinite(value):
+            raise fail(f"{dotted} = {value} is not finite")
+    if value <= 0:
+        raise fail(f"{dotted} = {value} is not positive")
+    return value
+
+
+def _show(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, dict):
+        return "a table"
+    if isinstance(value, list):
+        return "an array"
+    return repr(value)
+
+
+# kit and block limits
+def _check_bounds(sizing, fail):
+    for name in ("m1", "m2"):
+        _check_mos(name, getattr(sizing, name), fail)
+    if sizing.m2.w_um < CASCODE_W_MIN_UM - _SLACK:
+        raise fail(f"m2.w_um = {sizing.m2.w_um} is under {CASCODE_W_MIN_UM:g} um")
+
+    for name, cell in _COIL_CELLS.items():
+        _check_coil(name, cell, getattr(sizing, name), fail)
+
+    _check_resistor("rf", "rppd", sizing.rf, RPPD_W_MIN_UM, RPPD_L_MIN_UM, fail)
+    _check_resistor("rb", "rhigh", sizing.rb, RHIGH_W_MIN_UM, RHIGH_L_MIN_UM, fail)
+
+    for name in ("cb", "cf", "cout", "cdec"):
+        _check_mim(name, getattr(sizing, name), fail)
+    if sizing.cdec.count < DECOUPLING_COUNT_MIN:
+        raise fail(f"cdec.count = {sizing.cdec.count} is under {DECOUPLING_COUNT_MIN}")
+
+
+def _at_least(name, value, bound, what, fail):
+    if value < bound - _SLACK:
+        raise fail(f"{name} = {value} is under {bound:g} um ({what})")
+
+
+def _check_mos(name, mos, fail):
+    if mos.ng != MOS_FINGERS:
+        raise fail(f"{name}.ng = {mos.ng}; the block is laid out with {MOS_FINGERS} gate fingers")
+    _at_least(f"{name}.l_um", mos.l_um, MOS_L_MIN_UM, "sg13_lv_nmos Lmin", fail)
+
+    finger = mos.w_um / mos.ng
+    if finger < MOS_FINGER_W_MIN_UM - _SLACK:
+        raise fail(
+            f"{name}.w_um = {mos.w_um} gives {finger:.4g} um per finger, "
+            f"under {MOS_FINGER_W_MIN_UM:g} um (sg13_lv_nmos Wmin)"
+        )
+
+
+def _check_coil(name, cell, coil, fail):
+    for key in ("w_um", "s_um", "d_um"):
+        value = getattr(coil, key)
+        steps = value * _KIT_IGRID
+        if abs(steps - round(steps)) > 1e-6:
+            raise fail(f"{name}.{key} = {value} is off the {COIL_GRID_UM:g} um grid")
+
+    _at_least(f"{name}.w_um", coil.w_um, COIL_W_MIN_UM, f"{cell} Wmin", fail)
+    _at_least(f"{name}.s_um", coil.s_um, COIL_S_MIN_UM, f"{cell} Smin", fail)
+
+    turns_min = _COIL_TURNS_MIN[cell]
+    if coil.turns < turns_min:
+        raise fail(f"{name}.turns = {coil.turns} is under {turns_min} ({cell})")
+
+    d_min = coil_min_d_um(coil.w_um, coil.s_um, coil.turns)
+    if coil.d_um < d_min - _SLACK:
+        raise fail(
+            f"{name}.d_um = {coil.d_um} is under {d_min:.2f} um, the {cell} minimum "
+            f"for w {coil.w_um:g}, s {coil.s_um:g} and {coil.turns} turns"
+        )
+
+
+def _check_resistor(name, cell, resistor, w_min, l_min, fail):
+    _at_least(f"{name}.w_um", resistor.w_um, w_min, f"{cell} Wmin", fail)
+    _at_least(f"{name}.l_um", resistor.l_um, l_min, f"{cell} Lmin", fail)
+
+
+def _check_mim(name, mim, fail):
+    _at_least(f"{name}.w_um", mim.w_um, CMIM_SIDE_MIN_UM, "cap_cmim Wmin", fail)
+    _at_least(f"{name}.l_um", mim.l_um, CMIM_SIDE_MIN_UM, "cap_cmim Lmin", fail)
+
+    capacitance = mim.w_um * mim.l_um * CMIM_PF_PER_UM2
+    if capacitance > CMIM_MAX_PF + _SLACK:
+        raise fail(
+            f"{name}.w_um x {name}.l_um = {mim.w_um:g} x {mim.l_um:g} um gives "
+            f"{capacitance:.4g} pF, over {CMIM_MAX_PF:g} pF (cap_cmim Cmax)"
+        )

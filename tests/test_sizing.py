@@ -1,0 +1,314 @@
+import ast
+import dataclasses
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from hespeak.sizing import (
+    Coil,
+    Mim,
+    MimBank,
+    Mos,
+    Resistor,
+    Sizing,
+    SizingError,
+    coil_min_d_um,
+    load,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+COMMITTED = ROOT / "design" / "lna_sizing.toml"
+CASES = Path(__file__).resolve().parent / "cases"
+GOOD = CASES / "sizing_good.toml"
+
+DROP = object()
+
+
+def _toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return json.dumps(value)
+    return repr(value)
+
+
+def variant(tmp_path, changes):
+    document = tomllib.loads(GOOD.read_text(encoding="utf-8"))
+    for dotted, value in changes.items():
+        table, _, key = dotted.partition(".")
+        if not key:
+            if value is DROP:
+                del document[table]
+            else:
+                document[table] = value
+        elif value is DROP:
+            del document[table][key]
+        else:
+            document.setdefault(table, {})[key] = value
+
+    # loose keys before tables
+    lines = [f"{name} = {_toml_value(value)}" for name, value in document.items() if not isinstance(value, dict)]
+    for name, table in document.items():
+        if isinstance(table, dict):
+            lines.append(f"[{name}]")
+            lines += [f"{key} = {_toml_value(value)}" for key, value in table.items()]
+
+    path = tmp_path / "sizing.toml"
+    path.write_text("\n".join(lines) + "\n", encoding="utf-8")
+    return path
+
+
+def refused(path):
+    with pytest.raises(SizingError) as caught:
+        load(path)
+    message = str(caught.value)
+    assert message.startswith(f"{path}: ")
+    return message
+
+
+# loading good files
+def test_committed_sizing_loads():
+    sizing = load(COMMITTED)
+
+    assert isinstance(sizing, Sizing)
+    assert sizing.m1 == Mos(w_um=60.0, l_um=0.13, ng=6)
+    assert sizing.m2.w_um == 42.0
+    assert sizing.cdec.count == 2
+
+
+def test_good_case_loads_every_part():
+    sizing = load(GOOD)
+
+    assert sizing.m1 == Mos(60.0, 0.13, 6)
+    assert sizing.m2 == Mos(42.0, 0.13, 6)
+    assert sizing.l34 == Coil(5.0, 2.1, 90.0, 4, 2.9)
+    assert sizing.l12 == Coil(4.0, 2.1, 72.0, 8, 9.0)
+    assert sizing.ll == Coil(3.0, 2.1, 67.6, 3, 1.3)
+    assert sizing.rf == Resistor(1.0, 4.4)
+    assert sizing.rb == Resistor(0.5, 20.0)
+    assert sizing.cb == Mim(32.0, 32.0)
+    assert sizing.cf == Mim(26.0, 26.0)
+    assert sizing.cout == Mim(36.0, 36.0)
+    assert sizing.cdec == MimBank(40.0, 40.0, 2)
+
+
+def test_load_takes_a_string_path():
+    assert load(str(GOOD)) == load(GOOD)
+
+
+def test_sizing_is_frozen():
+    sizing = load(GOOD)
+
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        sizing.m1.w_um = 10.0
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        sizing.m1 = sizing.m2
+
+
+def test_int_is_taken_for_a_float(tmp_path):
+    sizing = load(variant(tmp_path, {"m1.w_um": 60}))
+
+    assert sizing.m1.w_um == 60.0
+    assert isinstance(sizing.m1.w_um, float)
+
+
+# broken files
+def test_missing_file_is_named(tmp_path):
+    path = tmp_path / "absent.toml"
+
+    assert str(path) in refused(path)
+
+
+def test_directory_is_unreadable(tmp_path):
+    assert "cannot read" in refused(tmp_path)
+
+
+def test_garbled_toml():
+    path = CASES / "sizing_garbled.toml"
+
+    assert "not valid TOML" in refused(path)
+
+
+def test_string_for_a_number_names_the_key():
+    path = CASES / "sizing_string_value.toml"
+
+    assert f"{path}: m1.w_um = 'sixty' is not a number" == refused(path)
+
+
+def test_missing_key_is_named(tmp_path):
+    assert "m1.l_um is missing" in refused(variant(tmp_path, {"m1.l_um": DROP}))
+
+
+def test_missing_table_is_named(tmp_path):
+    assert "table [rb] is missing" in refused(variant(tmp_path, {"rb": DROP}))
+
+
+def test_unknown_key_is_refused(tmp_path):
+    assert "unknown key m1.wum" in refused(variant(tmp_path, {"m1.wum": 60.0}))
+
+
+def test_unknown_table_is_refused(tmp_path):
+    assert "unknown table [m3]" in refused(variant(tmp_path, {"m3": {"w_um": 60.0}}))
+
+
+def test_unknown_loose_key_is_refused(tmp_path):
+    assert "unknown key vdd" in refused(variant(tmp_path, {"vdd": 1.2}))
+
+
+def test_scalar_in_place_of_a_table(tmp_path):
+    assert "rf is not a table" in refused(variant(tmp_path, {"rf": 1.0}))
+
+
+@pytest.mark.parametrize(
+    ("dotted", "value", "words"),
+    [
+        ("m1.w_um", True, "is not a number"),
+        ("l34.turns", True, "is not an integer"),
+        ("m1.ng", 6.0, "is not an integer"),
+        ("cdec.count", "2", "is not an integer"),
+        ("rf.l_um", [4.4], "is not a number"),
+        ("l34.w_um", float("inf"), "is not finite"),
+        ("l34.target_nh", float("nan"), "is not finite"),
+        ("cb.w_um", 0.0, "is not positive"),
+        ("rb.l_um", -20.0, "is not positive"),
+        ("ll.turns", 0, "is not positive"),
+        ("l12.target_nh", 0, "is not positive"),
+    ],
+)
+def test_wrong_type_or_sign(tmp_path, dotted, value, words):
+    message = refused(variant(tmp_path, {dotted: value}))
+
+    assert dotted in message
+    assert words in message
+
+
+# bounds
+def test_bound_message_names_file_and_key(tmp_path):
+    path = variant(tmp_path, {"m2.w_um": 20.0})
+
+    assert refused(path) == f"{path}: m2.w_um = 20.0 is under 40 um"
+
+
+@pytest.mark.parametrize(
+    "changes",
+    [
+        {"m2.w_um": 39.99},
+        {"m1.ng": 5},
+        {"m2.ng": 7},
+        {"m1.l_um": 0.12},
+        {"m2.l_um": 0.12},
+        {"m1.w_um": 0.89},
+        {"l34.w_um": 1.99},
+        {"l12.w_um": 1.99},
+        {"ll.w_um": 1.99},
+        {"l34.s_um": 2.09},
+        {"ll.s_um": 2.09},
+        {"l34.turns": 1},
+        {"l34.w_um": 5.005},
+        {"l12.s_um": 2.105},
+        {"l34.d_um": 90.005},
+        {"rf.w_um": 0.49},
+        {"rf.l_um": 0.49},
+        {"rb.w_um": 0.49},
+        {"rb.l_um": 0.95},
+        {"cb.w_um": 1.13},
+        {"cf.l_um": 1.13},
+        {"cdec.w_um": 1.13},
+        {"cout.w_um": 100.0, "cout.l_um": 53.34},
+        {"cdec.w_um": 100.0, "cdec.l_um": 53.34},
+    ],
+    ids=lambda changes: ",".join(f"{key}={value}" for key, value in changes.items()),
+)
+def test_past_a_bound_is_refused(tmp_path, changes):
+    message = refused(variant(tmp_path, changes))
+
+    assert any(key in message for key in changes)
+
+
+@pytest.mark.parametrize(
+    "changes",
+    [
+        {"m2.w_um": 40.0},
+        {"m2.w_um": 40},
+        {"m1.l_um": 0.13},
+        {"m1.w_um": 0.9},
+        {"l34.w_um": 2.0},
+        {"l34.s_um": 2.1},
+        {"l34.turns": 2},
+        {"ll.turns": 1},
+        {"rf.w_um": 0.5, "rf.l_um": 0.5},
+        {"rb.w_um": 0.5, "rb.l_um": 0.96},
+        {"cb.w_um": 1.14, "cb.l_um": 1.14},
+        {"cout.w_um": 100.0, "cout.l_um": 53.33},
+        {"cdec.count": 1},
+    ],
+    ids=lambda changes: ",".join(f"{key}={value}" for key, value in changes.items()),
+)
+def test_at_a_bound_is_accepted(tmp_path, changes):
+    sizing = load(variant(tmp_path, changes))
+
+    for dotted, value in changes.items():
+        table, key = dotted.split(".")
+        assert getattr(getattr(sizing, table), key) == value
+
+
+@pytest.mark.parametrize("name", ["l34", "l12", "ll"])
+def test_inner_diameter_against_the_kit_minimum(tmp_path, name):
+    coil = getattr(load(GOOD), name)
+    d_min = coil_min_d_um(coil.w_um, coil.s_um, coil.turns)
+
+    assert getattr(load(variant(tmp_path, {f"{name}.d_um": d_min})), name).d_um == d_min
+
+    message = refused(variant(tmp_path, {f"{name}.d_um": round(d_min - 0.01, 2)}))
+    assert f"{name}.d_um" in message
+    assert f"{d_min:.2f} um" in message
+
+
+def test_minimum_follows_the_turn_count(tmp_path):
+    d_min = coil_min_d_um(5.0, 2.1, 2)
+
+    assert load(variant(tmp_path, {"l34.turns": 2, "l34.d_um": d_min})).l34.d_um == d_min
+    assert "l34.d_um" in refused(variant(tmp_path, {"l34.turns": 2, "l34.d_um": round(d_min - 0.01, 2)}))
+
+
+# kit PCell minimum inner diameter
+def test_coil_min_d_inductor3_default():
+    assert coil_min_d_um(2, 2.1, 2) == pytest.approx(25.84, abs=1e-9)
+
+
+# The inductor2 PCell offers 15.48 um as its default d, a fixed string in
+# inductor2_code.py; inductor_minD itself gives 14.76 um for one turn.
+def test_coil_min_d_inductor2_default():
+    assert coil_min_d_um(2, 2.1, 1) == pytest.approx(14.76, abs=1e-9)
+    assert coil_min_d_um(2, 2.1, 1) <= 15.48
+
+
+def test_coil_min_d_beyond_two_turns():
+    assert coil_min_d_um(5.0, 2.1, 4) == pytest.approx(84.73, abs=1e-9)
+    assert coil_min_d_um(4.0, 2.1, 8) == pytest.approx(71.65, abs=1e-9)
+    assert coil_min_d_um(4.0, 2.1, 3) == coil_min_d_um(4.0, 2.1, 8)
+
+
+def test_coil_min_d_sits_on_the_grid():
+    for turns in range(1, 10):
+        steps = coil_min_d_um(4.0, 2.1, turns) * 100
+
+        assert steps == pytest.approx(round(steps), abs=1e-6)
+
+
+# standard library only
+def test_sizing_imports_only_the_standard_library():
+    tree = ast.parse((ROOT / "hespeak" / "sizing.py").read_text(encoding="utf-8"))
+    imported = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            imported |= {alias.name.split(".")[0] for alias in node.names}
+        elif isinstance(node, ast.ImportFrom):
+            assert node.level == 0
+            imported.add(node.module.split(".")[0])
+
+    assert imported
+    assert imported <= sys.stdlib_module_names

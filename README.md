@@ -1,0 +1,41 @@
+# Hespeak
+
+Hespeak takes the specification of a wideband receiver front end and returns a block that is
+sized, laid out in IHP SG13G2 and checked by the project's sign-off. The first block is
+`lna_core`, a single-ended T-coil cascode LNA for 3.168 to 7.920 GHz at 1.2 V after "A Wideband
+Low Power Low-Noise Amplifier in CMOS Technology" (Meaamar et al.). A constant-gm bias, a
+gain-switched variant and a current-reuse output buffer will follow.
+
+Every circuit the tool writes is plain SPICE or KLayout Python that reads without it. Sizes live
+in `design/lna_sizing.toml`. `hespeak/netlist.py` writes `cells/lna_core.spice` from them, and
+`hespeak/layout/` draws the cell with the kit's SG13_dev PCells into `build/gds/lna_core.gds`.
+
+## Set-up
+
+On a fresh machine two commands do everything:
+
+    make        # netlist and layout from source, then signoff
+    make test   # the unit tests, in a virtual environment under build/
+
+`make netlist`, `make layout` and `make signoff` run one step each. `make lock` copies the locked
+specification into `signoff/`; CI never runs it.
+
+## Tools
+
+The project needs these on PATH, and `.ci/run` stops when one is missing:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the sign-off: `signoff run signoff/lna.toml` |
+| KLayout | layout through the kit's PCells, DRC and LVS decks |
+| ngspice | benches, from the kit's models |
+| Magic, Netgen | signoff's own extraction and matching |
+| Python 3.11 or newer | the `hespeak` package |
+
+The kit is IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`).
+
+## Sign-off
+
+`signoff run signoff/lna.toml` is the project's sign-off. A block counts as signed off only when
+the last line it prints reads `SIGNOFF PASS`. Until then every item that is not built or not met
+stands in `signoff/pending` with its reason, and the run ends in `SIGNOFF OPEN`.
