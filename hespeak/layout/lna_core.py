@@ -47,10 +47,6 @@ def place_coil(canvas, kind, coil, left):
 class Rfnmos:
     """An rfnmos PCell with its source, drain and gate strips brought out."""
 
-    STRIP_PITCH = 0.52
-    STRIP_BOTTOM = 1.30
-    STRIP_HEIGHT = 0.20
-
     def __init__(self, canvas, mos, x, y):
         finger = mos.w_um / mos.ng
         params = {"w": um(mos.w_um), "ws": um(finger), "ng": str(mos.ng), "l": um(mos.l_um)}
@@ -58,24 +54,30 @@ class Rfnmos:
         self.instance = canvas.pcell("rfnmos", params, x, y)
         self.x, self.y = x, y
         self.ng = mos.ng
-        self.strip_right = 1.09 + finger
-        self.width = 2.28 + finger
-        self.height = 5.92
+
+        # Metal2 strips of the PCell, source and drain in turn from the bottom
+        self.strips = sorted(instance_pins(canvas, self.instance, (10, 0)), key=lambda box: box.bottom)
+        if len(self.strips) != mos.ng + 1:
+            raise RuntimeError(f"rfnmos with {mos.ng} fingers drew {len(self.strips)} Metal2 strips")
+        bounds = instance_box(canvas, self.instance, (1, 0))
+        self.width = bounds.right - x + 0.03
+        self.height = bounds.top - y + 0.03
+        self.strip_right = self.strips[0].right - x
         self.source_bar = (x + 1.5, x + 2.1)
         self.drain_bar = (x + self.strip_right - 0.8, x + self.strip_right - 0.2)
 
     def strip(self, index):
-        bottom = self.y + self.STRIP_BOTTOM + index * self.STRIP_PITCH
-        return bottom, bottom + self.STRIP_HEIGHT
+        return self.strips[index].bottom, self.strips[index].top
 
     def _bar(self, bar, first, top):
         left, right = bar
         bottom = self.strip(first)[0]
         self.canvas.metal(3, left, bottom, right, top)
         for index in range(first, self.ng + 1, 2):
-            strip_bottom, _ = self.strip(index)
+            strip_bottom, strip_top = self.strip(index)
             centre = (left + right) / 2
-            self.canvas.box((29, 0), centre - 0.095, strip_bottom + 0.005, centre + 0.095, strip_bottom + 0.195)
+            middle = (strip_bottom + strip_top) / 2
+            self.canvas.box((29, 0), centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095)
 
     def source(self, top):
         """Metal3 bar over the source strips, from the lowest strip up to top."""
@@ -194,14 +196,14 @@ def draw(sizing):
 
     # cascode pair, M2's drain under the output coil's first lead
     drain_lead = output_leads["LA"][1]
-    probe_width = 2.28 + sizing.m2.w_um / sizing.m2.ng
-    m2_x = snap(drain_lead.center().x - (1.09 + sizing.m2.w_um / sizing.m2.ng - 0.5))
-    m1_width = 2.28 + sizing.m1.w_um / sizing.m1.ng
-    ring_right_outer = m2_x - 0.5
-    m1_x = snap(ring_right_outer - 2.0 - m1_width)
-    m1 = Rfnmos(canvas, sizing.m1, m1_x, DEVICE_Y)
+    m2 = Rfnmos(canvas, sizing.m2, 0.0, DEVICE_Y)
+    m2_x = snap(drain_lead.center().x - (m2.drain_bar[0] + m2.drain_bar[1]) / 2)
+    m2.instance.delete()
     m2 = Rfnmos(canvas, sizing.m2, m2_x, DEVICE_Y)
-    assert abs(m2.width - probe_width) < 1e-9
+    m1 = Rfnmos(canvas, sizing.m1, 0.0, DEVICE_Y)
+    m1_x = snap(m2_x - 0.5 - 2.0 - m1.width)
+    m1.instance.delete()
+    m1 = Rfnmos(canvas, sizing.m1, m1_x, DEVICE_Y)
     ring = guard_ring(canvas, m1_x - 1.0, DEVICE_Y - 1.0, m1_x + m1.width + 1.0, DEVICE_Y + m1.height + 1.0)
 
     # ties of both PCell guard rings to the outer ring

@@ -1,0 +1,82 @@
+import collections
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+GOOD = Path(__file__).resolve().parent / "cases" / "sizing_good.toml"
+PORTS = {"RFIN": 126, "RFOUT": 67, "VB": 8, "VDD": 126, "VSS": 8}
+
+
+def build(sizing, output):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    environment = dict(os.environ)
+    environment["KLAYOUT_PATH"] = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout"
+    return subprocess.run(
+        [klayout, "-zz", "-r", "hespeak/layout/build.py", "-rd", f"sizing={sizing}", "-rd", f"output={output}"],
+        cwd=ROOT,
+        env=environment,
+        capture_output=True,
+        text=True,
+        timeout=300,
+    )
+
+
+@pytest.fixture(scope="module")
+def layout(tmp_path_factory):
+    output = tmp_path_factory.mktemp("gds") / "lna_core.gds"
+    result = build(GOOD, output)
+    assert result.returncode == 0, result.stderr
+    loaded = db.Layout()
+    loaded.read(str(output))
+    return loaded
+
+
+def test_single_top_cell(layout):
+    assert [cell.name for cell in layout.top_cells()] == ["lna_core"]
+
+
+def test_kit_devices_placed(layout):
+    top = layout.top_cells()[0]
+    kinds = collections.Counter()
+    for instance in top.each_inst():
+        kinds[instance.cell.name.split("$")[0]] += 1
+
+    assert kinds["rfnmos"] == 2
+    assert kinds["inductor3"] == 2
+    assert kinds["inductor2"] == 1
+    assert kinds["cmim"] == 5
+    assert kinds["rppd"] == 1
+    assert kinds["rhigh"] == 1
+    assert kinds["ptap1"] >= 5
+
+
+def test_ports_labelled_on_metal(layout):
+    top = layout.top_cells()[0]
+    for name, number in PORTS.items():
+        texts = [
+            shape.dtext
+            for shape in top.shapes(layout.layer(number, 25)).each()
+            if shape.is_text() and shape.text_string == name
+        ]
+        assert len(texts) == 1, name
+        metal = db.Region(top.begin_shapes_rec(layout.layer(number, 0)))
+        point = texts[0].position().to_itype(layout.dbu)
+        assert metal.interacting(db.Region(db.Box(point, point).enlarged(1))).count() > 0, name
+
+
+def test_refused_sizing_stops_the_build(tmp_path):
+    narrow = tmp_path / "narrow.toml"
+    narrow.write_text(GOOD.read_text().replace("w_um = 42.0", "w_um = 20.0"))
+    output = tmp_path / "lna_core.gds"
+
+    result = build(narrow, output)
+
+    assert result.returncode != 0
+    assert "m2.w_um" in result.stderr
+    assert not output.exists()
