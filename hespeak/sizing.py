@@ -18,6 +18,9 @@ CASCODE_W_MIN_UM = 40.0
 COIL_W_MIN_UM = 2.0
 COIL_S_MIN_UM = 2.1
 COIL_GRID_UM = 0.01
+
+# layout grid of the other PCells, which round every length to it
+LAYOUT_GRID_UM = 0.005
 INDUCTOR2_TURNS_MIN = 1
 INDUCTOR3_TURNS_MIN = 2
 
@@ -219,10 +222,10 @@ def _show(value):
 
 # kit and block limits
 def _check_bounds(sizing, fail):
-    for name in ("m1", "m2"):
-        _check_mos(name, getattr(sizing, name), fail)
     if sizing.m2.w_um < CASCODE_W_MIN_UM - _SLACK:
         raise fail(f"m2.w_um = {sizing.m2.w_um} is under {CASCODE_W_MIN_UM:g} um")
+    for name in ("m1", "m2"):
+        _check_mos(name, getattr(sizing, name), fail)
 
     for name, cell in _COIL_CELLS.items():
         _check_coil(name, cell, getattr(sizing, name), fail)
@@ -241,10 +244,17 @@ def _at_least(name, value, bound, what, fail):
         raise fail(f"{name} = {value} is under {bound:g} um ({what})")
 
 
+def _on_grid(name, value, grid, fail):
+    steps = value / grid
+    if abs(steps - round(steps)) > 1e-6:
+        raise fail(f"{name} = {value} is off the {grid:g} um grid")
+
+
 def _check_mos(name, mos, fail):
     if mos.ng != MOS_FINGERS:
         raise fail(f"{name}.ng = {mos.ng}; the block is laid out with {MOS_FINGERS} gate fingers")
     _at_least(f"{name}.l_um", mos.l_um, MOS_L_MIN_UM, "sg13_lv_nmos Lmin", fail)
+    _on_grid(f"{name}.l_um", mos.l_um, LAYOUT_GRID_UM, fail)
 
     finger = mos.w_um / mos.ng
     if finger < MOS_FINGER_W_MIN_UM - _SLACK:
@@ -253,13 +263,18 @@ def _check_mos(name, mos, fail):
             f"under {MOS_FINGER_W_MIN_UM:g} um (sg13_lv_nmos Wmin)"
         )
 
+    # The PCell rounds the finger width to the grid, which would part layout and netlist.
+    steps = finger / LAYOUT_GRID_UM
+    if abs(steps - round(steps)) > 1e-6:
+        raise fail(
+            f"{name}.w_um = {mos.w_um} gives {finger:.6g} um per finger, "
+            f"off the {LAYOUT_GRID_UM:g} um grid"
+        )
+
 
 def _check_coil(name, cell, coil, fail):
     for key in ("w_um", "s_um", "d_um"):
-        value = getattr(coil, key)
-        steps = value * _KIT_IGRID
-        if abs(steps - round(steps)) > 1e-6:
-            raise fail(f"{name}.{key} = {value} is off the {COIL_GRID_UM:g} um grid")
+        _on_grid(f"{name}.{key}", getattr(coil, key), COIL_GRID_UM, fail)
 
     _at_least(f"{name}.w_um", coil.w_um, COIL_W_MIN_UM, f"{cell} Wmin", fail)
     _at_least(f"{name}.s_um", coil.s_um, COIL_S_MIN_UM, f"{cell} Smin", fail)
@@ -277,11 +292,15 @@ def _check_coil(name, cell, coil, fail):
 
 
 def _check_resistor(name, cell, resistor, w_min, l_min, fail):
+    _on_grid(f"{name}.w_um", resistor.w_um, LAYOUT_GRID_UM, fail)
+    _on_grid(f"{name}.l_um", resistor.l_um, LAYOUT_GRID_UM, fail)
     _at_least(f"{name}.w_um", resistor.w_um, w_min, f"{cell} Wmin", fail)
     _at_least(f"{name}.l_um", resistor.l_um, l_min, f"{cell} Lmin", fail)
 
 
 def _check_mim(name, mim, fail):
+    _on_grid(f"{name}.w_um", mim.w_um, LAYOUT_GRID_UM, fail)
+    _on_grid(f"{name}.l_um", mim.l_um, LAYOUT_GRID_UM, fail)
     _at_least(f"{name}.w_um", mim.w_um, CMIM_SIDE_MIN_UM, "cap_cmim Wmin", fail)
     _at_least(f"{name}.l_um", mim.l_um, CMIM_SIDE_MIN_UM, "cap_cmim Lmin", fail)
 

@@ -219,6 +219,13 @@ def test_bound_message_names_file_and_key(tmp_path):
         {"cdec.w_um": 1.13},
         {"cout.w_um": 100.0, "cout.l_um": 53.34},
         {"cdec.w_um": 100.0, "cdec.l_um": 53.34},
+        # six fingers of 40 um fall off the 5 nm grid
+        {"m2.w_um": 40.0},
+        {"m1.w_um": 60.01},
+        {"m2.l_um": 0.132},
+        {"rf.l_um": 4.401},
+        {"rb.w_um": 0.502},
+        {"cb.w_um": 32.002},
     ],
     ids=lambda changes: ",".join(f"{key}={value}" for key, value in changes.items()),
 )
@@ -231,8 +238,8 @@ def test_past_a_bound_is_refused(tmp_path, changes):
 @pytest.mark.parametrize(
     "changes",
     [
-        {"m2.w_um": 40.0},
-        {"m2.w_um": 40},
+        # narrowest cascode that splits into six fingers on the grid
+        {"m2.w_um": 40.02},
         {"m1.l_um": 0.13},
         {"m1.w_um": 0.9},
         {"l34.w_um": 2.0},
@@ -244,6 +251,8 @@ def test_past_a_bound_is_refused(tmp_path, changes):
         {"cb.w_um": 1.14, "cb.l_um": 1.14},
         {"cout.w_um": 100.0, "cout.l_um": 53.33},
         {"cdec.count": 1},
+        {"m1.w_um": 60.03},
+        {"rf.l_um": 4.405},
     ],
     ids=lambda changes: ",".join(f"{key}={value}" for key, value in changes.items()),
 )

@@ -17,6 +17,8 @@ METAL = {
     6: (126, 0),
     7: (134, 0),
 }
+VIA1 = (19, 0)
+VIA2 = (29, 0)
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
 
@@ -24,8 +26,8 @@ TEXT_DATATYPE = 25
 # (below, above); TopMetal1 and TopMetal2 are levels 6 and 7. Vias 1 to 4 use
 # the 0.29 um array space both ways, which large arrays need in one direction.
 CUTS = {
-    1: ((19, 0), 0.19, 0.29, 0.05, 0.05),
-    2: ((29, 0), 0.19, 0.29, 0.05, 0.05),
+    1: (VIA1, 0.19, 0.29, 0.05, 0.05),
+    2: (VIA2, 0.19, 0.29, 0.05, 0.05),
     3: ((49, 0), 0.19, 0.29, 0.05, 0.05),
     4: ((66, 0), 0.19, 0.29, 0.05, 0.05),
     5: ((125, 0), 0.42, 0.42, 0.10, 0.42),

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from .geometry import Canvas, instance_box, instance_pins, instance_texts, snap, um
+from .geometry import VIA1, VIA2, Canvas, instance_box, instance_pins, instance_texts, snap, um
 
 TM1_PIN = (126, 2)
 TM2_PIN = (134, 2)
@@ -77,7 +77,7 @@ class Rfnmos:
             strip_bottom, strip_top = self.strip(index)
             centre = (left + right) / 2
             middle = (strip_bottom + strip_top) / 2
-            self.canvas.box((29, 0), centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095)
+            self.canvas.box(VIA2, centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095)
 
     def source(self, top):
         """Metal3 bar over the source strips, from the lowest strip up to top."""
@@ -93,8 +93,8 @@ class Rfnmos:
         canvas = self.canvas
         canvas.metal(3, left, self.y + 0.05, right, self.strip(0)[1])
         canvas.metal(2, left - 0.05, self.y + 0.05, right + 0.05, self.y + 0.33)
-        canvas.box((29, 0), left + 0.06, self.y + 0.095, left + 0.25, self.y + 0.285)
-        canvas.box((19, 0), right - 0.25, self.y + 0.095, right - 0.06, self.y + 0.285)
+        canvas.box(VIA2, left + 0.06, self.y + 0.095, left + 0.25, self.y + 0.285)
+        canvas.box(VIA1, right - 0.25, self.y + 0.095, right - 0.06, self.y + 0.285)
 
     def gate(self, exit_left, exit_right, bottom):
         """Metal2 bar on the gate ring's bottom side and an exit down to bottom."""
@@ -103,7 +103,7 @@ class Rfnmos:
         canvas.metal(2, bar_left, self.y + 0.72, bar_right, self.y + 1.00)
         cut = bar_left + 0.1
         while cut + 0.19 <= bar_right - 0.1:
-            canvas.box((19, 0), cut, self.y + 0.765, cut + 0.19, self.y + 0.955)
+            canvas.box(VIA1, cut, self.y + 0.765, cut + 0.19, self.y + 0.955)
             cut += 0.41
         canvas.metal(2, self.x + exit_left, bottom, self.x + exit_right, self.y + 1.00)
 
@@ -233,7 +233,7 @@ def draw(sizing):
     rb_bottom, rb_top = resistor(canvas, "rhigh", sizing.rb, rb_x, G1_Y - 2.5 - sizing.rb.l_um)
     centre = rb_top.center()
     canvas.metal(2, m1_x + 4.0, rb_top.bottom, m1_x + 6.0, G1_Y - 1.8)
-    canvas.box((19, 0), centre.x - 0.095, centre.y - 0.095, centre.x + 0.095, centre.y + 0.095)
+    canvas.box(VIA1, centre.x - 0.095, centre.y - 0.095, centre.x + 0.095, centre.y + 0.095)
     canvas.metal(1, rb_bottom.left, rb_bottom.bottom - 4.0, rb_bottom.right, rb_bottom.top)
     canvas.label(1, "VB", rb_bottom.left, rb_bottom.bottom - 4.0, rb_bottom.right, rb_bottom.bottom - 2.0)
 
