@@ -10,7 +10,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 SIZING := design/lna_sizing.toml
 
-.PHONY: all netlist layout signoff test lock clean
+.PHONY: all netlist layout signoff test review lock clean
 
 all: netlist layout signoff
 
@@ -31,6 +31,10 @@ signoff: netlist layout
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q tests
+
+# ideal-coil study benches of the second plan review
+review: $(VENV)/installed
+	$(PY) tests/cases/review/run.py
 
 # copies the locked specification; CI never runs this
 lock:

@@ -93,7 +93,9 @@ Second review of the plan
 -------------------------
 
 A second reading of the plan found five more cases. They came from reading the plan alone, and
-nothing was simulated for them. Each gives the rule the part must keep when it is built.
+nothing was simulated when they were written. Each gives the rule the part must keep when it is
+built. Two of them were since run on short study benches, the NF reading at 85 C and the supply
+lead, in "Study benches for two design-review cases".
 
 NF at hot corners
    If the noise bench holds the 50 ohm source at circuit temperature, NF at 85 C reads low. A
@@ -116,11 +118,17 @@ Supply lead
    M2's gate and LL share VDD, and the plan had no decoupling on it. A 1 nH lead is
    41 ohm at 6.5 GHz, which puts signal on the cascode gate.
 
-   So far lna_core carries two cap_cmim of 40 um x 40 um (about 2.4 pF each, 4.8 pF in all) from
-   VDD to VSS beside LL's return. They are XCDEC1 and XCDEC2 in the netlist, are drawn in the
-   layout and are held by lvs. The largest supply-lead inductance is not stated yet, and no rf
-   or ip3 bench includes the lead.
+   The first cut of lna_core carried two cap_cmim (about 4.8 pF) straight from VDD to VSS. On an
+   ideal-coil study bench at tt with a 1 nH lead, that bank resonated with the lead at about
+   2.4 GHz, where the gain peaked above 0 dB and K fell to 1.24, which was worse than no bank.
+   The block now carries four cap_cmim (about 9.6 pF) returned to VSS through a 10 ohm rppd
+   (XCDEC1 to XCDEC4 and XRDEC), close to the characteristic impedance of the lead against the
+   bank. On the same bench this removes the peak and keeps K at 2.76, but the in-band gain of the
+   first-cut sizes still moves by 3.6 dB with the lead. The figures and the command that makes
+   them are in "Study benches for two design-review cases".
 
+   :Rule: The largest supply-lead inductance is stated, and the rf and ip3 benches include it.
+          The bank and its damping are sized with the gain mechanism of the sizing study.
    :Status: Still open (``hespeak:case:supply_lead``).
 
 Coil resistance over temperature

@@ -55,7 +55,8 @@ def render(sizing, source="design/lna_sizing.toml"):
 
     # Repeat the instance per capacitor rather than using m=, so that each one keeps a name of its own.
     for index in range(1, sizing.cdec.count + 1):
-        lines.append(_mim(f"XCDEC{index}", "VDD VSS", sizing.cdec))
+        lines.append(_mim(f"XCDEC{index}", "VDD NDEC", sizing.cdec))
+    lines.append(_resistor("XRDEC", "NDEC VSS VSS", "rppd", sizing.rdec))
 
     lines.append(".ends lna_core")
     return "\n".join(lines) + "\n"

@@ -97,6 +97,7 @@ class Sizing:
     cf: Mim
     cout: Mim
     cdec: MimBank
+    rdec: Resistor
 
 
 _COIL_CELLS = {"l34": "inductor3", "l12": "inductor3", "ll": "inductor2"}
@@ -232,6 +233,7 @@ def _check_bounds(sizing, fail):
 
     _check_resistor("rf", "rppd", sizing.rf, RPPD_W_MIN_UM, RPPD_L_MIN_UM, fail)
     _check_resistor("rb", "rhigh", sizing.rb, RHIGH_W_MIN_UM, RHIGH_L_MIN_UM, fail)
+    _check_resistor("rdec", "rppd", sizing.rdec, RPPD_W_MIN_UM, RPPD_L_MIN_UM, fail)
 
     for name in ("cb", "cf", "cout", "cdec"):
         _check_mim(name, getattr(sizing, name), fail)

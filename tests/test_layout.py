@@ -50,8 +50,8 @@ def test_kit_devices_placed(layout):
     assert kinds["rfnmos"] == 2
     assert kinds["inductor3"] == 2
     assert kinds["inductor2"] == 1
-    assert kinds["cmim"] == 5
-    assert kinds["rppd"] == 1
+    assert kinds["cmim"] == 7
+    assert kinds["rppd"] == 2
     assert kinds["rhigh"] == 1
     assert kinds["ptap1"] >= 5
 

@@ -23,8 +23,11 @@ INSTANCES = [
     "XRF NOUT NRF VSS rppd w=1u l=4.4u b=0",
     "XCF TAPIN NRF cap_cmim w=26u l=26u",
     "XCOUT NOUT RFOUT cap_cmim w=36u l=36u",
-    "XCDEC1 VDD VSS cap_cmim w=40u l=40u",
-    "XCDEC2 VDD VSS cap_cmim w=40u l=40u",
+    "XCDEC1 VDD NDEC cap_cmim w=40u l=40u",
+    "XCDEC2 VDD NDEC cap_cmim w=40u l=40u",
+    "XCDEC3 VDD NDEC cap_cmim w=40u l=40u",
+    "XCDEC4 VDD NDEC cap_cmim w=40u l=40u",
+    "XRDEC NDEC VSS VSS rppd w=30u l=0.885u b=0",
 ]
 
 
@@ -69,7 +72,7 @@ def test_no_multiplier(good):
     text = render(good)
 
     assert " m=" not in text
-    assert len([line for line in text.splitlines() if line.startswith("XCDEC")]) == 2
+    assert len([line for line in text.splitlines() if line.startswith("XCDEC")]) == 4
 
 
 def test_m2_width_touches_only_xm2(good):
@@ -97,7 +100,7 @@ def test_decoupling_repeats_per_count(good):
     three = dataclasses.replace(good, cdec=dataclasses.replace(good.cdec, count=3))
     lines = [line for line in render(three).splitlines() if line.startswith("XCDEC")]
 
-    assert lines == [f"XCDEC{index} VDD VSS cap_cmim w=40u l=40u" for index in (1, 2, 3)]
+    assert lines == [f"XCDEC{index} VDD NDEC cap_cmim w=40u l=40u" for index in (1, 2, 3)]
 
 
 def test_header_names_the_given_source(good):

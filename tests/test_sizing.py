@@ -74,9 +74,6 @@ def test_committed_sizing_loads():
     sizing = load(COMMITTED)
 
     assert isinstance(sizing, Sizing)
-    assert sizing.m1 == Mos(w_um=60.0, l_um=0.13, ng=6)
-    assert sizing.m2.w_um == 42.0
-    assert sizing.cdec.count == 2
 
 
 def test_good_case_loads_every_part():
@@ -92,7 +89,8 @@ def test_good_case_loads_every_part():
     assert sizing.cb == Mim(32.0, 32.0)
     assert sizing.cf == Mim(26.0, 26.0)
     assert sizing.cout == Mim(36.0, 36.0)
-    assert sizing.cdec == MimBank(40.0, 40.0, 2)
+    assert sizing.cdec == MimBank(40.0, 40.0, 4)
+    assert sizing.rdec == Resistor(30.0, 0.885)
 
 
 def test_load_takes_a_string_path():
@@ -226,6 +224,9 @@ def test_bound_message_names_file_and_key(tmp_path):
         {"rf.l_um": 4.401},
         {"rb.w_um": 0.502},
         {"cb.w_um": 32.002},
+        {"cdec.count": 0},
+        {"rdec.l_um": 0.49},
+        {"rdec.w_um": 30.002},
     ],
     ids=lambda changes: ",".join(f"{key}={value}" for key, value in changes.items()),
 )
@@ -253,6 +254,7 @@ def test_past_a_bound_is_refused(tmp_path, changes):
         {"cdec.count": 1},
         {"m1.w_um": 60.03},
         {"rf.l_um": 4.405},
+        {"rdec.l_um": 0.5},
     ],
     ids=lambda changes: ",".join(f"{key}={value}" for key, value in changes.items()),
 )

@@ -20,6 +20,8 @@ G1_Y = 72.0
 NRF_Y = 43.0
 VSS_RAIL_Y = 20.0
 VDD_BUS_Y = 10.0
+DECOUPLING_Y = 60.0
+DAMP_BUS_Y = 50.0
 
 
 def coil_terminals(canvas, instance):
@@ -268,31 +270,38 @@ def draw(sizing):
     canvas.metal(6, peaking.left, COIL_ROW_Y - 7.0, peaking.right, lead_top)
     canvas.cuts(6, peaking.left, COIL_ROW_Y - 7.0, peaking.right, COIL_ROW_Y - 3.0)
 
-    # decoupling between the feedback resistor and the peaking coil
+    # decoupling row beside the feedback resistor
     supply = load_leads["LB"][1]
-    rail_right = rf_x + 8.0
-    decoupling = []
+    bank = []
     for index in range(sizing.cdec.count):
-        x = rf_x + 8.0 + index * (sizing.cdec.w_um + 6.0)
-        decoupling.append(mim(canvas, sizing.cdec, x, 60.0))
-        rail_right = x + sizing.cdec.w_um + 2.0
+        bank.append(mim(canvas, sizing.cdec, rf_x + 8.0 + index * (sizing.cdec.w_um + 6.0), DECOUPLING_Y))
+    rail_right = bank[-1][1].right + 2.0
 
     # VSS rail of substrate ties
     rail_left = ring.left - 1.0
     ptap(canvas, rail_left, VSS_RAIL_Y, snap(rail_right - rail_left), 2.0)
     canvas.metal(1, ring.left, VSS_RAIL_Y + 1.0, ring.left + 1.0, ring.bottom + 0.5)
     canvas.label(1, "VSS", rail_left + 0.5, VSS_RAIL_Y + 0.3, rail_left + 3.0, VSS_RAIL_Y + 1.7)
-    for top_plate, bottom_plate in decoupling:
-        canvas.metal(5, bottom_plate.left + 2.0, VSS_RAIL_Y, bottom_plate.left + 6.0, bottom_plate.bottom + 0.5)
-        canvas.stack(1, 5, bottom_plate.left + 2.0, VSS_RAIL_Y, bottom_plate.left + 6.0, VSS_RAIL_Y + 2.0)
 
-    # VDD bus on TopMetal2: peaking coil, decoupling and M2's gate
+    # bottom plates on a Metal5 bus, through the damping resistor to the rail
+    bank_left, bank_right = bank[0][1].left, bank[-1][1].right
+    damp_bottom_y, damp_top_y = DAMP_BUS_Y, DAMP_BUS_Y + 3.0
+    canvas.metal(5, bank_left, damp_bottom_y, bank_right, damp_top_y)
+    for top_plate, bottom_plate in bank:
+        canvas.metal(5, bottom_plate.left + 2.0, damp_bottom_y, bottom_plate.left + 6.0, bottom_plate.bottom + 0.5)
+    damp_bottom, damp_top = resistor(canvas, "rppd", sizing.rdec, bank_left + 2.0,
+                                     DAMP_BUS_Y - 6.0 - sizing.rdec.l_um)
+    canvas.stack(1, 5, damp_top.left, damp_top.bottom, damp_top.right, damp_top_y)
+    canvas.metal(1, damp_bottom.left, VSS_RAIL_Y + 1.0, damp_bottom.right, damp_bottom.top)
+
+    # VDD bus on TopMetal2: peaking coil, every decoupling capacitor and M2's gate
     bus_bottom, bus_top = VDD_BUS_Y, VDD_BUS_Y + 5.0
-    canvas.metal(7, m2_x + 2.5, bus_bottom, supply.right, bus_top)
+    bus_right = max(supply.right, bank[-1][0].center().x + 2.5)
+    canvas.metal(7, m2_x + 2.5, bus_bottom, bus_right, bus_top)
     canvas.metal(6, supply.left, bus_bottom, supply.right, lead_top)
     canvas.cuts(6, supply.left, bus_bottom, supply.right, bus_top)
     canvas.label(6, "VDD", supply.left, bus_top + 2.0, supply.right, bus_top + 5.0)
-    for top_plate, bottom_plate in decoupling:
+    for top_plate, bottom_plate in bank:
         centre = top_plate.center().x
         canvas.metal(6, centre - 2.5, bus_bottom, centre + 2.5, top_plate.bottom + 1.0)
         canvas.cuts(6, centre - 2.5, bus_bottom, centre + 2.5, bus_top)

@@ -1,4 +1,4 @@
-# A copy of design/lna_sizing.toml as first committed, kept fixed for the reader tests.
+# A fixed sizing for the reader, netlist and layout tests. It began as a copy of design/lna_sizing.toml and does not follow it.
 # First-cut sizes of lna_core (IHP SG13G2).
 # Lengths are in um. Coil geometry is the kit PCell's, where d is the inner diameter.
 # A coil's target_nh is the inductance the geometry was picked for (modified Wheeler
@@ -63,8 +63,13 @@ l_um = 26.0
 w_um = 36.0
 l_um = 36.0
 
-# supply decoupling, VDD to VSS, cap_cmim repeated
+# supply decoupling, cap_cmim repeated, returned to VSS through rdec
 [cdec]
 w_um = 40.0
 l_um = 40.0
-count = 2
+count = 4
+
+# damping resistor of the decoupling bank, rppd (about 10 ohm)
+[rdec]
+w_um = 30.0
+l_um = 0.885

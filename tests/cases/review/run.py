@@ -31,6 +31,9 @@ HOT_C = 85.0
 IDD_TARGET = 1.3e-3
 LEADS_NH = (0.0, 1.0)
 BAND = (3.1e9, 7.92e9)
+# decoupling as drawn, without its damping resistor, as first drawn (two plain
+# capacitors) and left out
+DECOUPLING = ("drawn", "undamped", "first cut", "none")
 
 
 def fail(message):
@@ -141,14 +144,30 @@ def nf_case():
 
 # case 3
 
-def block_copy(keep_decoupling):
+def decoupling_variant(line, variant):
+    """One netlist line of the decoupling bank as the variant has it, or None to leave it out."""
+    words = line.split()
+    name = words[0].upper()
+    if variant == "drawn":
+        return line
+    if variant == "none" or name == "XRDEC":
+        return None
+    if variant == "first cut" and name not in ("XCDEC1", "XCDEC2"):
+        return None
+    return " ".join(["VSS" if word == "NDEC" else word for word in words])
+
+
+def block_copy(variant="drawn"):
+    """The block netlist with coil targets added and the decoupling bank as the variant has it."""
     targets = tomllib.loads(SIZING.read_text())
-    lines, coils, dropped = [], 0, 0
+    lines, coils, bank = [], 0, 0
     for line in BLOCK.read_text().splitlines():
         words = line.split()
-        if words and words[0].upper().startswith("XCDEC") and not keep_decoupling:
-            dropped += 1
-            continue
+        if words and words[0].upper().startswith(("XCDEC", "XRDEC")):
+            bank += 1
+            line = decoupling_variant(line, variant)
+            if line is None:
+                continue
         if len(words) > 1 and any(w in ("inductor3", "inductor2") for w in words):
             key = words[0][1:].lower()
             if key not in targets or "target_nh" not in targets[key]:
@@ -158,15 +177,14 @@ def block_copy(keep_decoupling):
         lines.append(line)
     if coils != 3:
         fail(f"expected 3 coil instances in {BLOCK}, found {coils}")
-    if not keep_decoupling and dropped != 2:
-        fail(f"expected 2 decoupling instances in {BLOCK}, found {dropped}")
-    note = "coil targets added" + ("" if keep_decoupling else ", decoupling removed")
-    return f"* study copy of lna_core, {note}\n" + "\n".join(lines) + "\n"
+    if bank != targets["cdec"]["count"] + 1:
+        fail(f"expected {targets['cdec']['count']} XCDEC and one XRDEC in {BLOCK}, found {bank}")
+    return f"* study copy of lna_core, coil targets added, decoupling {variant}\n" + "\n".join(lines) + "\n"
 
 
 def find_vb():
     files = {"coils.spice": (HERE / "coils.spice").read_text(),
-             "lna_core.spice": block_copy(True)}
+             "lna_core.spice": block_copy()}
     folder, _ = run_ngspice("bias", (HERE / "bias_sweep.cir").read_text(), files)
     data = read_columns(folder / "bias.txt", 2)
     vb, idd = data[:, 0], data[:, 1]
@@ -187,19 +205,20 @@ def lead_case():
     vb = find_vb()
     print(f"Case 3: lna_core, tt, 27 C, 1.2 V, VB = {vb:.3f} V for {IDD_TARGET * 1e3:.1f} mA")
     print(f"  {'lead':>5s} {'decoupling':>10s} {'IDD mA':>7s} {'S21 min dB':>10s} "
-          f"{'S11 max dB':>10s} {'K min':>7s} {'at GHz':>7s} {'|D| max':>7s}")
+          f"{'S11 max dB':>10s} {'S21 peak':>9s} {'at GHz':>7s} {'S11 dip':>8s} "
+          f"{'K min':>7s} {'at GHz':>7s} {'|D| max':>7s} {'S21 shift':>9s}")
+    no_lead = {}
     for lead_nh in LEADS_NH:
-        for keep in (True, False):
-            dec = "decoupling" if keep else "no decoupling"
+        for variant in DECOUPLING:
             if lead_nh:
                 lead = f"LLEAD VSUP VDD {lead_nh:g}n"
             else:
                 lead = "VLEAD VSUP VDD dc 0"
-            deck = render("supply_lead.cir", lead_nh=f"{lead_nh:g}", dec=dec,
+            deck = render("supply_lead.cir", lead_nh=f"{lead_nh:g}", dec=f"decoupling {variant}",
                           vb=f"{vb:.3f}", lead=lead)
             files = {"coils.spice": (HERE / "coils.spice").read_text(),
-                     "lna_core.spice": block_copy(keep)}
-            case = f"lead_{lead_nh:g}nh_{'dec' if keep else 'nodec'}"
+                     "lna_core.spice": block_copy(variant)}
+            case = f"lead_{lead_nh:g}nh_{variant.replace(' ', '_')}"
             folder, log = run_ngspice(case, deck, files)
             idd = read_print(log, "idd")
 
@@ -209,13 +228,22 @@ def lead_case():
             band = (f >= BAND[0] - 1.0) & (f <= BAND[1] + 1.0)
             if not band.any():
                 fail(f"{case}: no points in the band")
-            s21_min = 20 * np.log10(np.abs(s21[band])).min()
+            s21_db = 20 * np.log10(np.abs(s21[band]))
+            if not lead_nh:
+                no_lead[variant] = s21_db
+            if variant not in no_lead or len(no_lead[variant]) != len(s21_db):
+                fail(f"{case}: no run without a lead to compare with")
+            shift = np.abs(s21_db - no_lead[variant]).max()
+            s21_min = s21_db.min()
             s11_max = 20 * np.log10(np.abs(s11[band])).max()
+            peak = int(np.argmax(np.abs(s21)))
+            dip = int(np.argmin(np.abs(s11)))
             k, delta = rollett(s11, s21, s12, s22)
             i = int(np.argmin(k))
-            print(f"  {lead_nh:4g}n {'in' if keep else 'out':>10s} {idd * 1e3:7.3f} "
-                  f"{s21_min:10.2f} {s11_max:10.2f} {k[i]:7.3f} {f[i] / 1e9:7.2f} "
-                  f"{delta.max():7.3f}")
+            print(f"  {lead_nh:4g}n {variant:>10s} {idd * 1e3:7.3f} "
+                  f"{s21_min:10.2f} {s11_max:10.2f} "
+                  f"{20 * np.log10(abs(s21[peak])):9.2f} {f[peak] / 1e9:7.2f} "
+                  f"{f[dip] / 1e9:8.2f} {k[i]:7.3f} {f[i] / 1e9:7.2f} {delta.max():7.3f} {shift:9.2f}")
     print()
 
 

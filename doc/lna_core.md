@@ -7,8 +7,9 @@ capacitor CB, and its centre tap takes the shunt feedback through RF (rppd) and 
 M2 is the cascode with its gate on VDD. The drain of M2 drives the output T-coil L1,2, whose
 centre tap returns to VDD through the series peaking coil LL (`inductor2`). RFOUT is taken from
 the far end of L1,2 through COUT, so neither port carries DC. M1's gate is biased from VB through
-the rhigh resistor RB. Two MIM capacitors decouple VDD to VSS next to LL's return, because M2's
-gate and LL both sit on VDD and a supply lead would otherwise put signal on the cascode gate.
+the rhigh resistor RB. A bank of MIM capacitors decouples VDD next to LL's return, because M2's
+gate and LL both sit on VDD and a supply lead would otherwise put signal on the cascode gate. The
+bank returns to VSS through a small rppd (RDEC) that damps its resonance with the supply lead.
 
 Sizes live only in `design/lna_sizing.toml`; `make netlist` writes `cells/lna_core.spice` from
 them and `make layout` draws `build/gds/lna_core.gds`.
@@ -35,7 +36,8 @@ them and `make layout` draws `build/gds/lna_core.gds`.
 | XRF | rppd | shunt feedback |
 | XRB | rhigh | gate bias feed |
 | XCB, XCF, XCOUT | cap_cmim | gate block, feedback block, output block |
-| XCDEC1, XCDEC2 | cap_cmim | VDD decoupling |
+| XCDEC1 to XCDEC4 | cap_cmim | VDD decoupling |
+| XRDEC | rppd | damping of the decoupling bank |
 
 The coil geometries were picked with the modified Wheeler formula (octagonal coefficients) for
 the target inductances in the sizing file, with d as the inner diameter. They are first-cut
@@ -53,8 +55,9 @@ coil's tap to LL on TopMetal2, and the VDD bus on TopMetal2 along the bottom edg
 M1 sits inside a closed ring of ptap1 segments, 1 um wide and 1 um outside the PCell's own
 guard ring, with Metal1 drawn over the whole ring because the segments' own Metal1 leaves notches
 at the corners. The source strips of M1 are tied to its PCell guard ring, and both PCell rings are
-strapped to the outer ring. A ptap1 rail along the bottom carries VSS to the decoupling
-capacitors' bottom plates.
+strapped to the outer ring. A ptap1 rail along the bottom carries VSS. The decoupling bank stands
+in a row beside RF, with its top plates on the VDD bus and its bottom plates on a Metal5 bus that
+reaches the rail through RDEC.
 
 The kit's rfnmos PCell leaves its source and drain Metal2 strips unjoined, so Metal3 bars with
 Via2 join the sources and the drains of each device. The gate is taken from the bottom side of
@@ -68,5 +71,7 @@ no waiver. The fault `tests/faults/cascode_gate_open.patch` removes the gate con
 the layout code and must make lvs fail, which the same run checks. The run reports a bounding
 box of 198,081 um2 (`lna_core.area_um2`).
 
-Nothing has been simulated on this cell yet. The spec rows, the extraction with the own coil
-model and the benches are open items in `signoff/pending`.
+The only simulations of the cell so far are the ideal-coil study benches of "Study benches for two
+design-review cases", which show that the first-cut sizes do not meet the specification. The spec
+rows, the extraction with the own coil model and the benches are open items in
+`signoff/pending`.
