@@ -5,9 +5,6 @@ import klayout.db as db
 LIBRARY = "SG13_dev"
 
 # (layer, datatype) of the kit's layer map
-ACTIV = (1, 0)
-PSD = (14, 0)
-CONT = (6, 0)
 METAL = {
     1: (8, 0),
     2: (10, 0),
@@ -33,10 +30,6 @@ CUTS = {
     5: ((125, 0), 0.42, 0.42, 0.10, 0.42),
     6: ((133, 0), 0.90, 1.06, 0.50, 0.50),
 }
-
-# smallest width and space of each metal level
-MIN_WIDTH = {1: 0.16, 2: 0.20, 3: 0.20, 4: 0.20, 5: 0.20, 6: 1.64, 7: 2.00}
-MIN_SPACE = {1: 0.18, 2: 0.21, 3: 0.21, 4: 0.21, 5: 0.21, 6: 1.64, 7: 2.00}
 
 GRID = 0.005
 
