@@ -23,8 +23,13 @@ $(VENV)/installed: pyproject.toml
 netlist:
 	$(PYTHON) -m hespeak.netlist $(SIZING) cells/lna_core.spice
 
+# The kit's PCell library writes fixed file names under TMPDIR while it loads, so
+# each layout run gets a folder of its own to keep parallel runs apart.
 layout:
-	$(KLAYOUT) -zz -r hespeak/layout/build.py -rd sizing=$(SIZING) -rd output=build/gds/lna_core.gds
+	mkdir -p build/tmp
+	TMPDIR=$$(mktemp -d -p $(CURDIR)/build/tmp) && \
+	$(KLAYOUT) -zz -r hespeak/layout/build.py -rd sizing=$(SIZING) -rd output=build/gds/lna_core.gds && \
+	rm -rf "$$TMPDIR"
 
 signoff: netlist layout
 	signoff run signoff/lna.toml

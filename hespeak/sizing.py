@@ -285,6 +285,11 @@ def _check_coil(name, cell, coil, fail):
     if coil.turns < turns_min:
         raise fail(f"{name}.turns = {coil.turns} is under {turns_min} ({cell})")
 
+    # The kit's inductor3 PCell draws an odd turn count with TopMetal2 width and space
+    # errors, and its LVS then reads the coil with no spacing.
+    if cell == "inductor3" and coil.turns % 2:
+        raise fail(f"{name}.turns = {coil.turns} is odd; {cell} is drawn clean only with even turns")
+
     d_min = coil_min_d_um(coil.w_um, coil.s_um, coil.turns)
     if coil.d_um < d_min - _SLACK:
         raise fail(

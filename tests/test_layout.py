@@ -17,6 +17,11 @@ def build(sizing, output):
     assert klayout, "klayout is not on PATH"
     environment = dict(os.environ)
     environment["KLAYOUT_PATH"] = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout"
+
+    # the kit's PCell library writes fixed file names under TMPDIR while it loads
+    scratch = Path(output).parent / "tmp"
+    scratch.mkdir(exist_ok=True)
+    environment["TMPDIR"] = str(scratch)
     return subprocess.run(
         [klayout, "-zz", "-r", "hespeak/layout/build.py", "-rd", f"sizing={sizing}", "-rd", f"output={output}"],
         cwd=ROOT,

@@ -225,6 +225,8 @@ def test_bound_message_names_file_and_key(tmp_path):
         {"rb.w_um": 0.502},
         {"cb.w_um": 32.002},
         {"cdec.count": 0},
+        {"l34.turns": 5},
+        {"l12.turns": 7},
         {"rdec.l_um": 0.49},
         {"rdec.w_um": 30.002},
     ],
@@ -255,6 +257,7 @@ def test_past_a_bound_is_refused(tmp_path, changes):
         {"m1.w_um": 60.03},
         {"rf.l_um": 4.405},
         {"rdec.l_um": 0.5},
+        {"l12.turns": 6},
     ],
     ids=lambda changes: ",".join(f"{key}={value}" for key, value in changes.items()),
 )

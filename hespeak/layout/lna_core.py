@@ -13,15 +13,14 @@ M5 = (67, 0)
 TM1 = (126, 0)
 CONT = (6, 0)
 
+# The coil row's leads end at COIL_ROW_Y. The tap rows on TopMetal2 run just below them,
+# and everything under those is placed from the sizes.
 COIL_ROW_Y = 120.0
 COIL_GAP = 4.0
-DEVICE_Y = 82.0
-G1_Y = 72.0
-NRF_Y = 43.0
-VSS_RAIL_Y = 20.0
-VDD_BUS_Y = 10.0
-DECOUPLING_Y = 60.0
-DAMP_BUS_Y = 50.0
+TAP_ROW_Y = COIL_ROW_Y - 7.0
+CAP_TOP_Y = COIL_ROW_Y - 8.0
+DEVICE_Y = COIL_ROW_Y - 38.0
+RFIN_Y = COIL_ROW_Y - 60.0
 
 
 def coil_terminals(canvas, instance):
@@ -177,24 +176,22 @@ def draw(sizing):
 
     # RFIN
     rfin = input_leads["LA"][1]
-    canvas.metal(6, rfin.left, 60.0, rfin.right, lead_top)
-    canvas.label(6, "RFIN", rfin.left, 60.0, rfin.right, 64.0)
+    canvas.metal(6, rfin.left, RFIN_Y, rfin.right, lead_top)
+    canvas.label(6, "RFIN", rfin.left, RFIN_Y, rfin.right, RFIN_Y + 4.0)
 
-    # gate blocking capacitor under the input coil's far end
+    # gate blocking capacitor under the input coil's far lead, growing away from RFIN
     nin = input_leads["LB"][1]
-    cb_x = nin.center().x - sizing.cb.w_um / 2
-    cb_top, cb_bottom = mim(canvas, sizing.cb, cb_x, COIL_ROW_Y - 8.0 - sizing.cb.l_um)
+    cb_top, cb_bottom = mim(canvas, sizing.cb, nin.left - 2.0, CAP_TOP_Y - sizing.cb.l_um)
     canvas.metal(6, nin.left, cb_top.top - 2.0, nin.right, lead_top)
 
     # feedback DC block, its top plate on the input coil's centre tap
     tap = input_leads["LC"][1]
-    cf_x = cb_bottom.right + 3.0 + 0.6
-    cf_top, cf_bottom = mim(canvas, sizing.cf, cf_x, COIL_ROW_Y - 12.0 - sizing.cf.l_um)
+    cf_top, cf_bottom = mim(canvas, sizing.cf, cb_bottom.right + 3.6, TAP_ROW_Y - 4.0 - sizing.cf.l_um)
     tab_centre = cf_top.center().x
-    canvas.metal(7, tap.left, COIL_ROW_Y - 6.5, tap.right, lead_top)
-    canvas.metal(7, tap.left, COIL_ROW_Y - 6.5, tab_centre + 5.0, COIL_ROW_Y - 2.5)
-    canvas.metal(6, tab_centre - 5.0, cf_top.top - 1.0, tab_centre + 5.0, COIL_ROW_Y - 2.5)
-    tm2_to_tm1(canvas, tab_centre - 5.0, COIL_ROW_Y - 6.5, tab_centre + 5.0, COIL_ROW_Y - 2.5)
+    canvas.metal(7, tap.left, TAP_ROW_Y, tap.right, lead_top)
+    canvas.metal(7, tap.left, TAP_ROW_Y, tab_centre + 5.0, TAP_ROW_Y + 4.0)
+    canvas.metal(6, tab_centre - 5.0, cf_top.top - 1.0, tab_centre + 5.0, TAP_ROW_Y + 4.0)
+    tm2_to_tm1(canvas, tab_centre - 5.0, TAP_ROW_Y, tab_centre + 5.0, TAP_ROW_Y + 4.0)
 
     # cascode pair, M2's drain under the output coil's first lead
     drain_lead = output_leads["LA"][1]
@@ -207,6 +204,8 @@ def draw(sizing):
     m1.instance.delete()
     m1 = Rfnmos(canvas, sizing.m1, m1_x, DEVICE_Y)
     ring = guard_ring(canvas, m1_x - 1.0, DEVICE_Y - 1.0, m1_x + m1.width + 1.0, DEVICE_Y + m1.height + 1.0)
+    if cf_bottom.right + 10.0 > ring.left:
+        raise ValueError("the input capacitors reach the cascode pair; the coil row must be spread")
 
     # ties of both PCell guard rings to the outer ring
     canvas.metal(1, ring.left + 0.5, DEVICE_Y + 2.0, m1_x + 0.3, DEVICE_Y + 4.0)
@@ -226,76 +225,83 @@ def draw(sizing):
     canvas.stack(3, 6, stack_left, DEVICE_Y + 6.6, stack_right, DEVICE_Y + 8.6)
     canvas.metal(6, drain_lead.left, DEVICE_Y + 6.6, drain_lead.right, lead_top)
 
-    # M1 gate: blocking capacitor bottom plate and the bias feed
-    m1.gate(4.0, 6.0, G1_Y - 1.8)
-    canvas.stack(2, 5, m1_x + 3.5, G1_Y - 0.5, m1_x + 6.5, G1_Y + 2.5)
-    canvas.metal(5, cb_bottom.right - 6.0, G1_Y, m1_x + 6.5, G1_Y + 2.0)
-    canvas.metal(5, cb_bottom.right - 6.0, G1_Y, cb_bottom.right - 2.0, cb_bottom.bottom + 0.5)
+    # M1 gate net (G1) on Metal5 under the input capacitors and the ring
+    g1_y = snap(min(cb_bottom.bottom, cf_bottom.bottom, ring.bottom) - 8.0)
+    m1.gate(4.0, 6.0, g1_y - 1.8)
+    canvas.stack(2, 5, m1_x + 3.5, g1_y - 0.5, m1_x + 6.5, g1_y + 2.5)
+    canvas.metal(5, cb_bottom.right - 6.0, g1_y, m1_x + 6.5, g1_y + 2.0)
+    canvas.metal(5, cb_bottom.right - 6.0, g1_y, cb_bottom.right - 2.0, cb_bottom.bottom + 0.5)
+
+    # bias feed below the gate stack
     rb_x = m1_x + 5.0 - sizing.rb.w_um / 2
-    rb_bottom, rb_top = resistor(canvas, "rhigh", sizing.rb, rb_x, G1_Y - 2.5 - sizing.rb.l_um)
+    rb_bottom, rb_top = resistor(canvas, "rhigh", sizing.rb, rb_x, g1_y - 2.5 - sizing.rb.l_um)
     centre = rb_top.center()
-    canvas.metal(2, m1_x + 4.0, rb_top.bottom, m1_x + 6.0, G1_Y - 1.8)
+    canvas.metal(2, m1_x + 4.0, rb_top.bottom, m1_x + 6.0, g1_y - 1.8)
     canvas.box(VIA1, centre.x - 0.095, centre.y - 0.095, centre.x + 0.095, centre.y + 0.095)
-    canvas.metal(1, rb_bottom.left, rb_bottom.bottom - 4.0, rb_bottom.right, rb_bottom.top)
-    canvas.label(1, "VB", rb_bottom.left, rb_bottom.bottom - 4.0, rb_bottom.right, rb_bottom.bottom - 2.0)
+    vb_bottom = rb_bottom.bottom - 4.0
+    canvas.metal(1, rb_bottom.left, vb_bottom, rb_bottom.right, rb_bottom.top)
+    canvas.label(1, "VB", rb_bottom.left, vb_bottom, rb_bottom.right, vb_bottom + 2.0)
 
-    # output DC block under the output coil's second lead
+    # output DC block under the output coil's second lead, growing away from M2
     nout = output_leads["LB"][1]
-    cout_x = nout.center().x - sizing.cout.w_um / 2
-    cout_top, cout_bottom = mim(canvas, sizing.cout, cout_x, COIL_ROW_Y - 8.0 - sizing.cout.l_um)
+    cout_top, cout_bottom = mim(canvas, sizing.cout, nout.left - 2.0, CAP_TOP_Y - sizing.cout.l_um)
     canvas.metal(6, nout.left, cout_top.top - 2.0, nout.right, lead_top)
-    rfout = cout_bottom.center().x
-    canvas.metal(5, rfout - 2.0, 60.0, rfout + 2.0, cout_bottom.bottom + 0.5)
-    canvas.label(5, "RFOUT", rfout - 2.0, 60.0, rfout + 2.0, 63.0)
+    rfout = nout.center().x
+    rfout_bottom = cout_bottom.bottom - 12.0
+    canvas.metal(5, rfout - 2.0, rfout_bottom, rfout + 2.0, cout_bottom.bottom + 0.5)
+    canvas.label(5, "RFOUT", rfout - 2.0, rfout_bottom, rfout + 2.0, rfout_bottom + 3.0)
 
-    # feedback resistor beside the output DC block
+    # feedback resistor beside the output DC block, fed from a tab of its top plate
     rf_x = cout_bottom.right + 4.0
-    rf_bottom, rf_top = resistor(canvas, "rppd", sizing.rf, rf_x, 96.0 - sizing.rf.l_um)
-    canvas.metal(6, cout_top.right - 2.0, 100.0, rf_x + sizing.rf.w_um + 1.5, 104.0)
-    canvas.stack(1, 6, rf_x - 1.0, rf_top.bottom, rf_x + sizing.rf.w_um + 1.5, 104.0)
-    canvas.stack(1, 4, rf_x - 1.0, rf_bottom.bottom - 4.0, rf_x + sizing.rf.w_um + 1.5, rf_bottom.top)
+    rf_right = rf_x + sizing.rf.w_um + 1.5
+    tab_bottom = cout_top.top - 6.0
+    rf_bottom, rf_top = resistor(canvas, "rppd", sizing.rf, rf_x, tab_bottom - 4.0 - sizing.rf.l_um)
+    canvas.metal(6, cout_top.right - 2.0, tab_bottom, rf_right, tab_bottom + 4.0)
+    canvas.stack(1, 6, rf_x - 1.0, rf_top.bottom, rf_right, tab_bottom + 4.0)
+    canvas.stack(1, 4, rf_x - 1.0, rf_bottom.bottom - 4.0, rf_right, rf_bottom.top)
 
-    # NRF on Metal4 back to the feedback DC block
+    # NRF on Metal4 back to the feedback DC block, under the gate stack and the bias feed
+    nrf_y = snap(min(g1_y - 6.0, vb_bottom - 4.0, rf_bottom.bottom - 8.0))
     nrf_left = cf_bottom.left + 1.0
-    canvas.metal(4, rf_x - 1.0, NRF_Y, rf_x + 1.0, rf_bottom.bottom - 4.0)
-    canvas.metal(4, nrf_left, NRF_Y, rf_x + 1.0, NRF_Y + 2.0)
-    canvas.metal(4, nrf_left, NRF_Y, nrf_left + 2.0, cf_bottom.bottom + 4.5)
+    canvas.metal(4, rf_x - 1.0, nrf_y, rf_x + 1.0, rf_bottom.bottom - 4.0)
+    canvas.metal(4, nrf_left, nrf_y, rf_x + 1.0, nrf_y + 2.0)
+    canvas.metal(4, nrf_left, nrf_y, nrf_left + 2.0, cf_bottom.bottom + 4.5)
     canvas.stack(4, 5, nrf_left, cf_bottom.bottom + 0.5, nrf_left + 4.0, cf_bottom.bottom + 4.5)
 
     # tap of the output coil to the series peaking coil
     tapout = output_leads["LC"][1]
     peaking = load_leads["LA"][1]
-    canvas.metal(7, tapout.left, COIL_ROW_Y - 7.0, tapout.right, lead_top)
-    canvas.metal(7, tapout.left, COIL_ROW_Y - 7.0, peaking.right, COIL_ROW_Y - 3.0)
-    canvas.metal(6, peaking.left, COIL_ROW_Y - 7.0, peaking.right, lead_top)
-    canvas.cuts(6, peaking.left, COIL_ROW_Y - 7.0, peaking.right, COIL_ROW_Y - 3.0)
+    canvas.metal(7, tapout.left, TAP_ROW_Y, tapout.right, lead_top)
+    canvas.metal(7, tapout.left, TAP_ROW_Y, peaking.right, TAP_ROW_Y + 4.0)
+    canvas.metal(6, peaking.left, TAP_ROW_Y, peaking.right, lead_top)
+    canvas.cuts(6, peaking.left, TAP_ROW_Y, peaking.right, TAP_ROW_Y + 4.0)
 
     # decoupling row beside the feedback resistor
     supply = load_leads["LB"][1]
     bank = []
     for index in range(sizing.cdec.count):
-        bank.append(mim(canvas, sizing.cdec, rf_x + 8.0 + index * (sizing.cdec.w_um + 6.0), DECOUPLING_Y))
-    rail_right = bank[-1][1].right + 2.0
-
-    # VSS rail of substrate ties
-    rail_left = ring.left - 1.0
-    ptap(canvas, rail_left, VSS_RAIL_Y, snap(rail_right - rail_left), 2.0)
-    canvas.metal(1, ring.left, VSS_RAIL_Y + 1.0, ring.left + 1.0, ring.bottom + 0.5)
-    canvas.label(1, "VSS", rail_left + 0.5, VSS_RAIL_Y + 0.3, rail_left + 3.0, VSS_RAIL_Y + 1.7)
-
-    # bottom plates on a Metal5 bus, through the damping resistor to the rail
+        x = rf_right + 6.0 + index * (sizing.cdec.w_um + 6.0)
+        bank.append(mim(canvas, sizing.cdec, x, TAP_ROW_Y - 4.0 - sizing.cdec.l_um))
     bank_left, bank_right = bank[0][1].left, bank[-1][1].right
-    damp_bottom_y, damp_top_y = DAMP_BUS_Y, DAMP_BUS_Y + 3.0
-    canvas.metal(5, bank_left, damp_bottom_y, bank_right, damp_top_y)
+
+    # bottom plates on a Metal5 bus, through the damping resistor
+    damp_y = snap(bank[0][1].bottom - 8.0)
+    canvas.metal(5, bank_left, damp_y, bank_right, damp_y + 3.0)
     for top_plate, bottom_plate in bank:
-        canvas.metal(5, bottom_plate.left + 2.0, damp_bottom_y, bottom_plate.left + 6.0, bottom_plate.bottom + 0.5)
-    damp_bottom, damp_top = resistor(canvas, "rppd", sizing.rdec, bank_left + 2.0,
-                                     DAMP_BUS_Y - 6.0 - sizing.rdec.l_um)
-    canvas.stack(1, 5, damp_top.left, damp_top.bottom, damp_top.right, damp_top_y)
-    canvas.metal(1, damp_bottom.left, VSS_RAIL_Y + 1.0, damp_bottom.right, damp_bottom.top)
+        canvas.metal(5, bottom_plate.left + 2.0, damp_y, bottom_plate.left + 6.0, bottom_plate.bottom + 0.5)
+    damp_bottom, damp_top = resistor(canvas, "rppd", sizing.rdec, bank_left + 2.0, damp_y - 6.0 - sizing.rdec.l_um)
+    canvas.stack(1, 5, damp_top.left, damp_top.bottom, damp_top.right, damp_y + 3.0)
+
+    # VSS rail of substrate ties along the bottom
+    rail_y = snap(min(nrf_y, damp_bottom.bottom, vb_bottom, rfout_bottom) - 8.0)
+    rail_left = ring.left - 1.0
+    ptap(canvas, rail_left, rail_y, snap(bank_right + 2.0 - rail_left), 2.0)
+    canvas.metal(1, ring.left, rail_y + 1.0, ring.left + 1.0, ring.bottom + 0.5)
+    canvas.metal(1, damp_bottom.left, rail_y + 1.0, damp_bottom.right, damp_bottom.top)
+    canvas.label(1, "VSS", rail_left + 0.5, rail_y + 0.3, rail_left + 3.0, rail_y + 1.7)
 
     # VDD bus on TopMetal2: peaking coil, every decoupling capacitor and M2's gate
-    bus_bottom, bus_top = VDD_BUS_Y, VDD_BUS_Y + 5.0
+    bus_bottom, bus_top = rail_y - 10.0, rail_y - 5.0
     bus_right = max(supply.right, bank[-1][0].center().x + 2.5)
     canvas.metal(7, m2_x + 2.5, bus_bottom, bus_right, bus_top)
     canvas.metal(6, supply.left, bus_bottom, supply.right, lead_top)

@@ -41,13 +41,16 @@ them and `make layout` draws `build/gds/lna_core.gds`.
 
 The coil geometries were picked with the modified Wheeler formula (octagonal coefficients) for
 the target inductances in the sizing file, with d as the inner diameter. They are first-cut
-values until the own spiral model exists.
+values until the own spiral model exists. The kit's inductor3 PCell draws an odd turn count with
+TopMetal2 width and space errors, so the sizing reader takes only even turns for L3,4 and L1,2.
 
 ## Layout
 
 The three coils stand in a row with their leads facing down, L3,4 on the left, L1,2 in the
-middle and LL on the right. Each PCell's IND region is kept clear of the others. CB sits under
-the far lead of L3,4 and CF beside it. M1 and M2 sit under the drain lead of L1,2, so the drain
+middle and LL on the right. Each PCell's IND region is kept clear of the others. CB hangs from
+the far lead of L3,4 and CF sits beside it, and COUT hangs from the far lead of L1,2 with RF and
+the decoupling bank to its right. The capacitors grow away from the other leads, and the nets
+below them are placed from the sizes, so a new sizing redraws without overlaps. M1 and M2 sit under the drain lead of L1,2, so the drain
 node of M2 stays short and adds little to C1. The long nets run on the upper metals: the gate
 net (G1) on Metal5 from CB, the feedback node between RF and CF (NRF) on Metal4, the output
 coil's tap to LL on TopMetal2, and the VDD bus on TopMetal2 along the bottom edge.
@@ -69,7 +72,7 @@ the PCell's gate ring on Metal2.
 the cell; signoff uses the kit's KLayout deck for LVS because the cell holds coils. Both pass with
 no waiver. The fault `tests/faults/cascode_gate_open.patch` removes the gate connection of M2 from
 the layout code and must make lvs fail, which the same run checks. The run reports a bounding
-box of 198,081 um2 (`lna_core.area_um2`).
+box of 190,708 um2 (`lna_core.area_um2`).
 
 The only simulations of the cell so far are the ideal-coil study benches of "Study benches for two
 design-review cases", which show that the first-cut sizes do not meet the specification. The spec
