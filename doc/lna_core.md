@@ -50,7 +50,8 @@ The three coils stand in a row with their leads facing down, L3,4 on the left, L
 middle and LL on the right. Each PCell's IND region is kept clear of the others. CB hangs from
 the far lead of L3,4 and CF sits beside it, and COUT hangs from the far lead of L1,2 with RF and
 the decoupling bank to its right. The capacitors grow away from the other leads, and the nets
-below them are placed from the sizes, so a new sizing redraws without overlaps. M1 and M2 sit under the drain lead of L1,2, so the drain
+below them are placed from the sizes, so larger capacitors push those nets down rather than
+run into them. M1 and M2 sit under the drain lead of L1,2, so the drain
 node of M2 stays short and adds little to C1. The long nets run on the upper metals: the gate
 net (G1) on Metal5 from CB, the feedback node between RF and CF (NRF) on Metal4, the output
 coil's tap to LL on TopMetal2, and the VDD bus on TopMetal2 along the bottom edge.
