@@ -17,8 +17,12 @@ On a fresh machine two commands do everything:
     make        # netlist and layout from source, then signoff
     make test   # the unit tests, in a virtual environment under build/
 
-`make netlist`, `make layout` and `make signoff` run one step each. `make lock` copies the locked
-specification into `signoff/`; CI never runs it.
+`make netlist`, `make layout` and `make signoff` run one step each. `make review` reruns the
+ideal-coil study benches behind "Study benches for two design-review cases" (doc/review_cases.md).
+`make lock` copies the locked specification into `signoff/`; CI never runs it.
+
+The block is described in doc/lna_core.md, and doc/design_review.rst tracks the findings of the
+plan's design review.
 
 ## Tools
 
