@@ -27,7 +27,7 @@ netlist:
 # each layout run gets a folder of its own to keep parallel runs apart.
 layout:
 	mkdir -p build/tmp
-	TMPDIR=$$(mktemp -d -p $(CURDIR)/build/tmp) && \
+	export TMPDIR=$$(mktemp -d -p $(CURDIR)/build/tmp) && \
 	$(KLAYOUT) -zz -r hespeak/layout/build.py -rd sizing=$(SIZING) -rd output=build/gds/lna_core.gds && \
 	rm -rf "$$TMPDIR"
 
