@@ -18,11 +18,11 @@ CASCODE_W_MIN_UM = 40.0
 COIL_W_MIN_UM = 2.0
 COIL_S_MIN_UM = 2.1
 COIL_GRID_UM = 0.01
+INDUCTOR2_TURNS_MIN = 1
+INDUCTOR3_TURNS_MIN = 2
 
 # layout grid of the other PCells, which round every length to it
 LAYOUT_GRID_UM = 0.005
-INDUCTOR2_TURNS_MIN = 1
-INDUCTOR3_TURNS_MIN = 2
 
 # resistors
 RPPD_W_MIN_UM = 0.5
@@ -246,9 +246,13 @@ def _at_least(name, value, bound, what, fail):
         raise fail(f"{name} = {value} is under {bound:g} um ({what})")
 
 
-def _on_grid(name, value, grid, fail):
+def _off_grid(value, grid):
     steps = value / grid
-    if abs(steps - round(steps)) > 1e-6:
+    return abs(steps - round(steps)) > 1e-6
+
+
+def _on_grid(name, value, grid, fail):
+    if _off_grid(value, grid):
         raise fail(f"{name} = {value} is off the {grid:g} um grid")
 
 
@@ -266,8 +270,7 @@ def _check_mos(name, mos, fail):
         )
 
     # The PCell rounds the finger width to the grid, which would part layout and netlist.
-    steps = finger / LAYOUT_GRID_UM
-    if abs(steps - round(steps)) > 1e-6:
+    if _off_grid(finger, LAYOUT_GRID_UM):
         raise fail(
             f"{name}.w_um = {mos.w_um} gives {finger:.6g} um per finger, "
             f"off the {LAYOUT_GRID_UM:g} um grid"
