@@ -1,0 +1,103 @@
+"""S-parameter, stability and noise figures from ngspice output."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .sim import SimError, columns
+
+K_BOLTZMANN = 1.380649e-23
+T0_K = 290.0
+
+# wrdata of S_1_1 S_2_1 S_1_2 S_2_2 writes frequency, real and imaginary part for each
+SP_COLUMNS = 12
+# wrdata of inoise_spectrum after a .noise run
+NOISE_COLUMNS = 2
+
+
+@dataclass(frozen=True)
+class TwoPort:
+    freq_hz: np.ndarray
+    s: np.ndarray  # shape (points, 2, 2)
+
+    @property
+    def s11(self):
+        return self.s[:, 0, 0]
+
+    @property
+    def s21(self):
+        return self.s[:, 1, 0]
+
+    @property
+    def s12(self):
+        return self.s[:, 0, 1]
+
+    @property
+    def s22(self):
+        return self.s[:, 1, 1]
+
+
+def read_sp(path):
+    data = columns(path, SP_COLUMNS)
+    freq = data[:, 0]
+    for column in (3, 6, 9):
+        if not np.allclose(data[:, column], freq, rtol=1e-9, atol=0):
+            raise SimError(f"{path}: the four S-parameters are not on one frequency grid")
+    if np.any(np.diff(freq) <= 0):
+        raise SimError(f"{path}: frequencies do not rise")
+
+    s11, s21, s12, s22 = (data[:, i + 1] + 1j * data[:, i + 2] for i in (0, 3, 6, 9))
+    s = np.stack([np.stack([s11, s12], axis=-1), np.stack([s21, s22], axis=-1)], axis=1)
+    return TwoPort(freq, s)
+
+
+def db20(values):
+    magnitude = np.abs(np.asarray(values))
+    if np.any(magnitude <= 0):
+        raise ValueError("a zero magnitude has no value in dB")
+    return 20.0 * np.log10(magnitude)
+
+
+def _band(freq, low_hz, high_hz):
+    if not low_hz < high_hz:
+        raise ValueError(f"band {low_hz:g} to {high_hz:g} Hz is empty")
+    # a point on a band edge counts, within a part in 1e9
+    inside = (freq >= low_hz * (1 - 1e-9)) & (freq <= high_hz * (1 + 1e-9))
+    if not inside.any():
+        raise ValueError(f"no frequency point in {low_hz:g} to {high_hz:g} Hz")
+    return inside
+
+
+def band_least(freq, values, low_hz, high_hz):
+    inside = _band(np.asarray(freq), low_hz, high_hz)
+    return float(np.min(np.asarray(values)[inside]))
+
+
+def band_greatest(freq, values, low_hz, high_hz):
+    inside = _band(np.asarray(freq), low_hz, high_hz)
+    return float(np.max(np.asarray(values)[inside]))
+
+
+def rollett_k(two_port):
+    s11, s21, s12, s22 = two_port.s11, two_port.s21, two_port.s12, two_port.s22
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * np.abs(s12 * s21))
+
+
+def edwards_mu(two_port):
+    s11, s21, s12, s22 = two_port.s11, two_port.s21, two_port.s12, two_port.s22
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def read_noise_factor(path, source_ohm):
+    """Noise factor referred to a source at 290 K, from ngspice's input-referred noise.
+
+    ngspice holds the source at the circuit temperature and leaves a port's own resistance
+    noiseless, so inoise_spectrum is the added noise alone. Dividing it by 4 k T0 Rs refers it
+    to a 290 K source at every corner.
+    """
+    data = columns(path, NOISE_COLUMNS)
+    if np.any(data[:, 1] < 0):
+        raise SimError(f"{path}: negative noise density")
+    return data[:, 0], 1.0 + data[:, 1] / (4.0 * K_BOLTZMANN * T0_K * source_ohm)
