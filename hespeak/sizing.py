@@ -3,7 +3,7 @@
 # KLayout's own Python imports this module too, so it stays on the standard library.
 import math
 import tomllib
-from dataclasses import dataclass, fields
+from dataclasses import MISSING, dataclass, fields
 from pathlib import Path
 
 # transistors, sg13_lv_nmos
@@ -13,6 +13,11 @@ MOS_FINGER_W_MIN_UM = 0.15
 
 # The cascode runs out of headroom at slow_hot below this width.
 CASCODE_W_MIN_UM = 40.0
+
+# Where RFIN, the gate and the feedback meet the input coil. The autotransformer adds a pad
+# coil and a pad capacitor and ties the input coil's far end to VSS.
+ARRANGEMENTS = ("paper order", "input autotransformer")
+ARRANGEMENT_PARTS = {"paper order": (), "input autotransformer": ("lpad", "cpad")}
 
 # coils, inductor2 and inductor3
 COIL_W_MIN_UM = 2.0
@@ -57,12 +62,36 @@ class Mos:
 
 
 @dataclass(frozen=True)
+class MosArray:
+    """Repeated instances in parallel, each w_um wide, so each is a mismatch draw of its own."""
+
+    w_um: float
+    l_um: float
+    ng: int
+    count: int
+
+
+# A coil's target values are what the study benches simulate until the spiral model gives
+# them from the geometry; the netlist and the layout read only the geometry.
+@dataclass(frozen=True)
 class Coil:
     w_um: float
     s_um: float
     d_um: float
     turns: int
     target_nh: float
+    target_q: float
+
+
+@dataclass(frozen=True)
+class TappedCoil:
+    w_um: float
+    s_um: float
+    d_um: float
+    turns: int
+    target_nh: float
+    target_q: float
+    target_k: float
 
 
 @dataclass(frozen=True)
@@ -86,10 +115,11 @@ class MimBank:
 
 @dataclass(frozen=True)
 class Sizing:
-    m1: Mos
+    arrangement: str
+    m1: MosArray
     m2: Mos
-    l34: Coil
-    l12: Coil
+    l34: TappedCoil
+    l12: TappedCoil
     ll: Coil
     rf: Resistor
     rb: Resistor
@@ -98,9 +128,17 @@ class Sizing:
     cout: Mim
     cdec: MimBank
     rdec: Resistor
+    lpad: Coil | None = None
+    cpad: Mim | None = None
+    ctap: Mim | None = None
+    cdrain: Mim | None = None
 
 
-_COIL_CELLS = {"l34": "inductor3", "l12": "inductor3", "ll": "inductor2"}
+# parts that only some arrangements have, and small capacitors the sizing may leave out
+_ARRANGEMENT_TABLES = {"lpad", "cpad"}
+_OPTIONAL_TABLES = {"ctap", "cdrain"}
+
+_COIL_CELLS = {"l34": "inductor3", "l12": "inductor3", "ll": "inductor2", "lpad": "inductor2"}
 _COIL_TURNS_MIN = {"inductor2": INDUCTOR2_TURNS_MIN, "inductor3": INDUCTOR3_TURNS_MIN}
 
 
@@ -157,23 +195,42 @@ def load(path):
 
 # reading and typing
 def _read_sizing(document, fail):
-    parts = fields(Sizing)
-    known = {part.name for part in parts}
+    parts = [part for part in fields(Sizing) if part.name != "arrangement"]
+    known = {part.name for part in parts} | {"arrangement"}
     for name, value in document.items():
         if name not in known:
             if isinstance(value, dict):
                 raise fail(f"unknown table [{name}]")
             raise fail(f"unknown key {name}")
 
-    tables = {}
+    if "arrangement" not in document:
+        raise fail("arrangement is missing")
+    arrangement = document["arrangement"]
+    if arrangement not in ARRANGEMENTS:
+        named = ", ".join(f'"{name}"' for name in ARRANGEMENTS)
+        raise fail(f"arrangement = {_show(arrangement)} is not one of {named}")
+    wanted = set(ARRANGEMENT_PARTS[arrangement])
+
+    tables = {"arrangement": arrangement}
     for part in parts:
-        if part.name not in document:
-            raise fail(f"table [{part.name}] is missing")
-        table = document[part.name]
+        name = part.name
+        if name in _ARRANGEMENT_TABLES and name not in wanted:
+            if name in document:
+                raise fail(f"table [{name}] is not part of the {arrangement}")
+            continue
+        if name not in document:
+            if name in _OPTIONAL_TABLES:
+                continue
+            raise fail(f"table [{name}] is missing")
+        table = document[name]
         if not isinstance(table, dict):
-            raise fail(f"{part.name} is not a table")
-        tables[part.name] = _read_table(part.name, table, part.type, fail)
+            raise fail(f"{name} is not a table")
+        kind = part.type if part.default is MISSING else _OPTIONAL_KINDS[name]
+        tables[name] = _read_table(name, table, kind, fail)
     return Sizing(**tables)
+
+
+_OPTIONAL_KINDS = {"lpad": Coil, "cpad": Mim, "ctap": Mim, "cdrain": Mim}
 
 
 def _read_table(name, table, kind, fail):
@@ -229,14 +286,18 @@ def _check_bounds(sizing, fail):
         _check_mos(name, getattr(sizing, name), fail)
 
     for name, cell in _COIL_CELLS.items():
-        _check_coil(name, cell, getattr(sizing, name), fail)
+        coil = getattr(sizing, name)
+        if coil is not None:
+            _check_coil(name, cell, coil, fail)
 
     _check_resistor("rf", "rppd", sizing.rf, RPPD_W_MIN_UM, RPPD_L_MIN_UM, fail)
     _check_resistor("rb", "rhigh", sizing.rb, RHIGH_W_MIN_UM, RHIGH_L_MIN_UM, fail)
     _check_resistor("rdec", "rppd", sizing.rdec, RPPD_W_MIN_UM, RPPD_L_MIN_UM, fail)
 
-    for name in ("cb", "cf", "cout", "cdec"):
-        _check_mim(name, getattr(sizing, name), fail)
+    for name in ("cb", "cf", "cout", "cdec", "cpad", "ctap", "cdrain"):
+        mim = getattr(sizing, name)
+        if mim is not None:
+            _check_mim(name, mim, fail)
     if sizing.cdec.count < DECOUPLING_COUNT_MIN:
         raise fail(f"cdec.count = {sizing.cdec.count} is under {DECOUPLING_COUNT_MIN}")
 
@@ -280,6 +341,11 @@ def _check_mos(name, mos, fail):
 def _check_coil(name, cell, coil, fail):
     for key in ("w_um", "s_um", "d_um"):
         _on_grid(f"{name}.{key}", getattr(coil, key), COIL_GRID_UM, fail)
+
+    # a centre-tapped coil's halves can couple no more than fully
+    coupling = getattr(coil, "target_k", None)
+    if coupling is not None and coupling >= 1:
+        raise fail(f"{name}.target_k = {coupling} is not under 1")
 
     _at_least(f"{name}.w_um", coil.w_um, COIL_W_MIN_UM, f"{cell} Wmin", fail)
     _at_least(f"{name}.s_um", coil.s_um, COIL_S_MIN_UM, f"{cell} Smin", fail)

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 GOOD = Path(__file__).resolve().parent / "cases" / "sizing_good.toml"
+AUTOTRANSFORMER = Path(__file__).resolve().parent / "cases" / "sizing_autotransformer.toml"
 PORTS = {"RFIN": 126, "RFOUT": 67, "VB": 8, "VDD": 126, "VSS": 8}
 
 
@@ -32,14 +33,30 @@ def build(sizing, output):
     )
 
 
-@pytest.fixture(scope="module")
-def layout(tmp_path_factory):
+def built(tmp_path_factory, sizing):
     output = tmp_path_factory.mktemp("gds") / "lna_core.gds"
-    result = build(GOOD, output)
+    result = build(sizing, output)
     assert result.returncode == 0, result.stderr
     loaded = db.Layout()
     loaded.read(str(output))
     return loaded
+
+
+def kit_devices(layout):
+    kinds = collections.Counter()
+    for instance in layout.top_cells()[0].each_inst():
+        kinds[instance.cell.name.split("$")[0]] += 1
+    return kinds
+
+
+@pytest.fixture(scope="module")
+def layout(tmp_path_factory):
+    return built(tmp_path_factory, GOOD)
+
+
+@pytest.fixture(scope="module")
+def autotransformer(tmp_path_factory):
+    return built(tmp_path_factory, AUTOTRANSFORMER)
 
 
 def test_single_top_cell(layout):
@@ -47,10 +64,7 @@ def test_single_top_cell(layout):
 
 
 def test_kit_devices_placed(layout):
-    top = layout.top_cells()[0]
-    kinds = collections.Counter()
-    for instance in top.each_inst():
-        kinds[instance.cell.name.split("$")[0]] += 1
+    kinds = kit_devices(layout)
 
     assert kinds["rfnmos"] == 2
     assert kinds["inductor3"] == 2
@@ -61,7 +75,21 @@ def test_kit_devices_placed(layout):
     assert kinds["ptap1"] >= 5
 
 
-def test_ports_labelled_on_metal(layout):
+def test_autotransformer_devices_placed(autotransformer):
+    kinds = kit_devices(autotransformer)
+
+    # three M1 instances and M2; pad coil and LL; pad, tap, drain, CB, CF, COUT and four decoupling MIMs
+    assert kinds["rfnmos"] == 4
+    assert kinds["inductor3"] == 2
+    assert kinds["inductor2"] == 2
+    assert kinds["cmim"] == 10
+    assert kinds["rppd"] == 2
+    assert kinds["rhigh"] == 1
+
+
+@pytest.mark.parametrize("which", ["layout", "autotransformer"])
+def test_ports_labelled_on_metal(request, which):
+    layout = request.getfixturevalue(which)
     top = layout.top_cells()[0]
     for name, number in PORTS.items():
         texts = [
@@ -84,4 +112,16 @@ def test_refused_sizing_stops_the_build(tmp_path):
 
     assert result.returncode != 0
     assert "m2.w_um" in result.stderr
+    assert not output.exists()
+
+
+def test_centre_tap_capacitor_only_in_the_autotransformer(tmp_path):
+    sizing = tmp_path / "paper_with_ctap.toml"
+    sizing.write_text(GOOD.read_text() + "\n[ctap]\nw_um = 10.0\nl_um = 10.0\n")
+    output = tmp_path / "lna_core.gds"
+
+    result = build(sizing, output)
+
+    assert result.returncode != 0
+    assert "centre-tap capacitor only in the input autotransformer" in result.stderr
     assert not output.exists()

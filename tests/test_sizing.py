@@ -12,9 +12,11 @@ from hespeak.sizing import (
     Mim,
     MimBank,
     Mos,
+    MosArray,
     Resistor,
     Sizing,
     SizingError,
+    TappedCoil,
     coil_min_d_um,
     load,
 )
@@ -23,6 +25,7 @@ ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "design" / "lna_sizing.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 GOOD = CASES / "sizing_good.toml"
+AUTOTRANSFORMER = CASES / "sizing_autotransformer.toml"
 
 DROP = object()
 
@@ -35,8 +38,8 @@ def _toml_value(value):
     return repr(value)
 
 
-def variant(tmp_path, changes):
-    document = tomllib.loads(GOOD.read_text(encoding="utf-8"))
+def variant(tmp_path, changes, base=GOOD):
+    document = tomllib.loads(base.read_text(encoding="utf-8"))
     for dotted, value in changes.items():
         table, _, key = dotted.partition(".")
         if not key:
@@ -79,11 +82,12 @@ def test_committed_sizing_loads():
 def test_good_case_loads_every_part():
     sizing = load(GOOD)
 
-    assert sizing.m1 == Mos(60.0, 0.13, 6)
+    assert sizing.arrangement == "paper order"
+    assert sizing.m1 == MosArray(60.0, 0.13, 6, 1)
     assert sizing.m2 == Mos(42.0, 0.13, 6)
-    assert sizing.l34 == Coil(5.0, 2.1, 90.0, 4, 2.9)
-    assert sizing.l12 == Coil(4.0, 2.1, 72.0, 8, 9.0)
-    assert sizing.ll == Coil(3.0, 2.1, 67.6, 3, 1.3)
+    assert sizing.l34 == TappedCoil(5.0, 2.1, 90.0, 4, 2.9, 12.0, 0.5)
+    assert sizing.l12 == TappedCoil(4.0, 2.1, 72.0, 8, 9.0, 10.0, 0.5)
+    assert sizing.ll == Coil(3.0, 2.1, 67.6, 3, 1.3, 10.0)
     assert sizing.rf == Resistor(1.0, 4.4)
     assert sizing.rb == Resistor(0.5, 20.0)
     assert sizing.cb == Mim(32.0, 32.0)
@@ -91,6 +95,54 @@ def test_good_case_loads_every_part():
     assert sizing.cout == Mim(36.0, 36.0)
     assert sizing.cdec == MimBank(40.0, 40.0, 4)
     assert sizing.rdec == Resistor(30.0, 0.885)
+    assert sizing.lpad is None and sizing.cpad is None
+    assert sizing.ctap is None and sizing.cdrain is None
+
+
+def test_autotransformer_case_loads_its_parts():
+    sizing = load(AUTOTRANSFORMER)
+
+    assert sizing.arrangement == "input autotransformer"
+    assert isinstance(sizing.lpad, Coil)
+    assert isinstance(sizing.cpad, Mim)
+    assert sizing.m1.count > 1
+
+
+# arrangement
+def test_missing_arrangement_is_refused(tmp_path):
+    assert "arrangement is missing" in refused(variant(tmp_path, {"arrangement": DROP}))
+
+
+@pytest.mark.parametrize("value", ["gate on tap", "Paper order", 1, True])
+def test_unknown_arrangement_is_refused(tmp_path, value):
+    assert "is not one of" in refused(variant(tmp_path, {"arrangement": value}))
+
+
+def test_pad_parts_outside_the_autotransformer_are_refused(tmp_path):
+    pad = tomllib.loads(AUTOTRANSFORMER.read_text(encoding="utf-8"))["lpad"]
+
+    assert "[lpad] is not part of the paper order" in refused(variant(tmp_path, {"lpad": pad}))
+
+
+@pytest.mark.parametrize("part", ["lpad", "cpad"])
+def test_autotransformer_needs_its_pad_parts(tmp_path, part):
+    path = variant(tmp_path, {part: DROP}, base=AUTOTRANSFORMER)
+
+    assert f"table [{part}] is missing" in refused(path)
+
+
+@pytest.mark.parametrize("part", ["ctap", "cdrain"])
+def test_small_capacitors_may_be_left_out(tmp_path, part):
+    sizing = load(variant(tmp_path, {part: DROP}, base=AUTOTRANSFORMER))
+
+    assert getattr(sizing, part) is None
+
+
+@pytest.mark.parametrize("part", ["ctap", "cdrain"])
+def test_small_capacitors_are_checked(tmp_path, part):
+    message = refused(variant(tmp_path, {f"{part}.w_um": 1.13}, base=AUTOTRANSFORMER))
+
+    assert f"{part}.w_um" in message
 
 
 def test_load_takes_a_string_path():
@@ -174,6 +226,10 @@ def test_scalar_in_place_of_a_table(tmp_path):
         ("rb.l_um", -20.0, "is not positive"),
         ("ll.turns", 0, "is not positive"),
         ("l12.target_nh", 0, "is not positive"),
+        ("l12.target_q", -10.0, "is not positive"),
+        ("l34.target_k", 0, "is not positive"),
+        ("m1.count", 0, "is not positive"),
+        ("m1.count", 2.0, "is not an integer"),
     ],
 )
 def test_wrong_type_or_sign(tmp_path, dotted, value, words):
@@ -229,6 +285,8 @@ def test_bound_message_names_file_and_key(tmp_path):
         {"l12.turns": 7},
         {"rdec.l_um": 0.49},
         {"rdec.w_um": 30.002},
+        {"l34.target_k": 1.0},
+        {"l12.target_k": 1.5},
     ],
     ids=lambda changes: ",".join(f"{key}={value}" for key, value in changes.items()),
 )
@@ -258,6 +316,8 @@ def test_past_a_bound_is_refused(tmp_path, changes):
         {"rf.l_um": 4.405},
         {"rdec.l_um": 0.5},
         {"l12.turns": 6},
+        {"l34.target_k": 0.99},
+        {"m1.count": 1},
     ],
     ids=lambda changes: ",".join(f"{key}={value}" for key, value in changes.items()),
 )

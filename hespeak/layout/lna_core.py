@@ -17,6 +17,7 @@ CONT = (6, 0)
 # and everything under those is placed from the sizes.
 COIL_ROW_Y = 120.0
 COIL_GAP = 4.0
+M1_GAP = 1.0
 TAP_ROW_Y = COIL_ROW_Y - 7.0
 CAP_TOP_Y = COIL_ROW_Y - 8.0
 DEVICE_Y = COIL_ROW_Y - 38.0
@@ -163,10 +164,19 @@ def tm2_to_tm1(canvas, left, bottom, right, top):
 
 
 def draw(sizing):
+    if sizing.arrangement not in ("paper order", "input autotransformer"):
+        raise ValueError(f"the layout cannot draw the {sizing.arrangement} arrangement yet")
+    autotransformer = sizing.arrangement == "input autotransformer"
+    if sizing.ctap is not None and not autotransformer:
+        raise ValueError("the layout draws a centre-tap capacitor only in the input autotransformer")
     canvas = Canvas("lna_core")
 
     # coil row
-    l34, right = place_coil(canvas, "inductor3", sizing.l34, 0.0)
+    left = 0.0
+    if autotransformer:
+        pad_coil, right = place_coil(canvas, "inductor2", sizing.lpad, left)
+        left = right + COIL_GAP
+    l34, right = place_coil(canvas, "inductor3", sizing.l34, left)
     l12, right = place_coil(canvas, "inductor3", sizing.l12, right + COIL_GAP)
     ll, right = place_coil(canvas, "inductor2", sizing.ll, right + COIL_GAP)
     input_leads = coil_terminals(canvas, l34)
@@ -174,9 +184,27 @@ def draw(sizing):
     load_leads = coil_terminals(canvas, ll)
     lead_top = COIL_ROW_Y + 1.0
 
-    # RFIN
-    rfin = input_leads["LA"][1]
-    canvas.metal(6, rfin.left, RFIN_Y, rfin.right, lead_top)
+    # RFIN, on the pad coil in the autotransformer and on the input coil otherwise. The
+    # one-turn pad coil has both leads on TopMetal2, so RFIN drops to TopMetal1 below the tap row.
+    grounded = []
+    if autotransformer:
+        pad_leads = coil_terminals(canvas, pad_coil)
+        rfin, pad_out = pad_leads["LA"][1], pad_leads["LB"][1]
+        rfin_level = pad_leads["LA"][0]
+        via_bottom = TAP_ROW_Y - 6.0
+        canvas.metal(rfin_level, rfin.left, via_bottom, rfin.right, lead_top)
+        if rfin_level == 7:
+            tm2_to_tm1(canvas, rfin.left, via_bottom, rfin.right, via_bottom + 4.0)
+        canvas.metal(6, rfin.left, RFIN_Y, rfin.right, via_bottom + 4.0)
+
+        # pad capacitor beside RFIN, away from the input coil
+        cpad_top, cpad_bottom = mim(canvas, sizing.cpad, rfin.left - 4.0 - sizing.cpad.w_um, via_bottom - 2.0 - sizing.cpad.l_um)
+        canvas.metal(6, cpad_top.right - 2.0, via_bottom - 4.0, rfin.right, via_bottom - 2.0)
+        canvas.metal(6, cpad_top.right - 2.0, cpad_top.top - 2.0, cpad_top.right, via_bottom - 2.0)
+        grounded.append(cpad_bottom)
+    else:
+        rfin = input_leads["LA"][1]
+        canvas.metal(6, rfin.left, RFIN_Y, rfin.right, lead_top)
     canvas.label(6, "RFIN", rfin.left, RFIN_Y, rfin.right, RFIN_Y + 4.0)
 
     # gate blocking capacitor under the input coil's far lead, growing away from RFIN
@@ -193,31 +221,56 @@ def draw(sizing):
     canvas.metal(6, tab_centre - 5.0, cf_top.top - 1.0, tab_centre + 5.0, TAP_ROW_Y + 4.0)
     tm2_to_tm1(canvas, tab_centre - 5.0, TAP_ROW_Y, tab_centre + 5.0, TAP_ROW_Y + 4.0)
 
+    # pad coil onto the same tap row, over the input coil's grounded lead, and the
+    # centre-tap capacitor hung from that row between the two coils
+    if autotransformer:
+        pad_level = pad_leads["LB"][0]
+        canvas.metal(pad_level, pad_out.left, TAP_ROW_Y, pad_out.right, lead_top)
+        if pad_level == 6:
+            tm2_to_tm1(canvas, pad_out.left, TAP_ROW_Y, pad_out.right, TAP_ROW_Y + 4.0)
+        canvas.metal(7, pad_out.left, TAP_ROW_Y, tap.right, TAP_ROW_Y + 4.0)
+        if sizing.ctap is not None:
+            ctap_top, ctap_bottom = mim(canvas, sizing.ctap, pad_out.right + 4.0, TAP_ROW_Y - 4.0 - sizing.ctap.l_um)
+            if ctap_bottom.right + 3.0 > input_leads["LA"][1].left:
+                raise ValueError("the centre-tap capacitor does not fit between the pad coil and the input coil")
+            ctap_tab = ctap_top.center().x
+            canvas.metal(6, ctap_tab - 3.0, ctap_top.top - 1.0, ctap_tab + 3.0, TAP_ROW_Y + 4.0)
+            tm2_to_tm1(canvas, ctap_tab - 3.0, TAP_ROW_Y, ctap_tab + 3.0, TAP_ROW_Y + 4.0)
+            grounded.append(ctap_bottom)
+
     # cascode pair, M2's drain under the output coil's first lead
     drain_lead = output_leads["LA"][1]
     m2 = Rfnmos(canvas, sizing.m2, 0.0, DEVICE_Y)
     m2_x = snap(drain_lead.center().x - (m2.drain_bar[0] + m2.drain_bar[1]) / 2)
     m2.instance.delete()
     m2 = Rfnmos(canvas, sizing.m2, m2_x, DEVICE_Y)
-    m1 = Rfnmos(canvas, sizing.m1, 0.0, DEVICE_Y)
-    m1_x = snap(m2_x - 0.5 - 2.0 - m1.width)
-    m1.instance.delete()
-    m1 = Rfnmos(canvas, sizing.m1, m1_x, DEVICE_Y)
-    ring = guard_ring(canvas, m1_x - 1.0, DEVICE_Y - 1.0, m1_x + m1.width + 1.0, DEVICE_Y + m1.height + 1.0)
+
+    # M1 as a row of repeated instances inside one ring, the first one leftmost
+    probe = Rfnmos(canvas, sizing.m1, 0.0, DEVICE_Y)
+    m1_width, m1_height = probe.width, probe.height
+    probe.instance.delete()
+    count = sizing.m1.count
+    m1_x = snap(m2_x - 0.5 - 2.0 - count * m1_width - (count - 1) * M1_GAP)
+    m1s = [Rfnmos(canvas, sizing.m1, snap(m1_x + index * (m1_width + M1_GAP)), DEVICE_Y) for index in range(count)]
+    m1_right = m1s[-1].x + m1_width
+    ring = guard_ring(canvas, m1_x - 1.0, DEVICE_Y - 1.0, m1_right + 1.0, DEVICE_Y + m1_height + 1.0)
     if cf_bottom.right + 10.0 > ring.left:
         raise ValueError("the input capacitors reach the cascode pair; the coil row must be spread")
 
-    # ties of both PCell guard rings to the outer ring
+    # ties of the PCell guard rings to the outer ring, each M1 from below
     canvas.metal(1, ring.left + 0.5, DEVICE_Y + 2.0, m1_x + 0.3, DEVICE_Y + 4.0)
+    for m1 in m1s[1:]:
+        canvas.metal(1, m1.x + 0.5, DEVICE_Y - 1.5, m1.x + 1.2, DEVICE_Y + 0.3)
     canvas.metal(1, ring.right - 0.5, DEVICE_Y + 2.0, m2_x + 0.3, DEVICE_Y + 4.0)
 
-    # M1 source to ground, M1 drain to M2 source
+    # M1 sources to ground, M1 drains to M2's source
     link_bottom, link_top = DEVICE_Y + 6.6, DEVICE_Y + 7.2
-    m1.source(m1.strip(m1.ng)[1])
-    m1.source_to_ring()
-    m1.drain(link_top)
+    for m1 in m1s:
+        m1.source(m1.strip(m1.ng)[1])
+        m1.source_to_ring()
+        m1.drain(link_top)
     m2.source(link_top)
-    canvas.metal(3, m1.drain_bar[0], link_bottom, m2.source_bar[1], link_top)
+    canvas.metal(3, m1s[0].drain_bar[0], link_bottom, m2.source_bar[1], link_top)
 
     # M2 drain up to the output coil
     stack_left, stack_right = drain_lead.center().x - 1.0, drain_lead.center().x + 1.0
@@ -227,9 +280,10 @@ def draw(sizing):
 
     # M1 gate net (G1) on Metal5 under the input capacitors and the ring
     g1_y = snap(min(cb_bottom.bottom, cf_bottom.bottom, ring.bottom) - 8.0)
-    m1.gate(4.0, 6.0, g1_y - 1.8)
-    canvas.stack(2, 5, m1_x + 3.5, g1_y - 0.5, m1_x + 6.5, g1_y + 2.5)
-    canvas.metal(5, cb_bottom.right - 6.0, g1_y, m1_x + 6.5, g1_y + 2.0)
+    for m1 in m1s:
+        m1.gate(4.0, 6.0, g1_y - 1.8)
+        canvas.stack(2, 5, m1.x + 3.5, g1_y - 0.5, m1.x + 6.5, g1_y + 2.5)
+    canvas.metal(5, cb_bottom.right - 6.0, g1_y, m1s[-1].x + 6.5, g1_y + 2.0)
     canvas.metal(5, cb_bottom.right - 6.0, g1_y, cb_bottom.right - 2.0, cb_bottom.bottom + 0.5)
 
     # bias feed below the gate stack
@@ -246,6 +300,15 @@ def draw(sizing):
     nout = output_leads["LB"][1]
     cout_top, cout_bottom = mim(canvas, sizing.cout, nout.left - 2.0, CAP_TOP_Y - sizing.cout.l_um)
     canvas.metal(6, nout.left, cout_top.top - 2.0, nout.right, lead_top)
+
+    # drain capacitor on M2's drain lead, growing towards the output DC block
+    if sizing.cdrain is not None:
+        cdrain_top, cdrain_bottom = mim(canvas, sizing.cdrain, drain_lead.left - 2.0, CAP_TOP_Y - sizing.cdrain.l_um)
+        if cdrain_bottom.right + 3.0 > cout_bottom.left:
+            raise ValueError("the drain capacitor does not fit between the output coil's leads")
+        # its way down starts right of the plate, clear of M2's drain stack
+        canvas.metal(5, cdrain_bottom.right - 2.0, cdrain_bottom.bottom - 3.0, cdrain_bottom.right + 5.0, cdrain_bottom.bottom + 0.5)
+        grounded.append(db.DBox(cdrain_bottom.right + 1.0, cdrain_bottom.bottom - 3.0, cdrain_bottom.right + 5.0, cdrain_bottom.bottom))
     rfout = nout.center().x
     rfout_bottom = cout_bottom.bottom - 12.0
     canvas.metal(5, rfout - 2.0, rfout_bottom, rfout + 2.0, cout_bottom.bottom + 0.5)
@@ -294,11 +357,22 @@ def draw(sizing):
 
     # VSS rail of substrate ties along the bottom
     rail_y = snap(min(nrf_y, damp_bottom.bottom, vb_bottom, rfout_bottom) - 8.0)
-    rail_left = ring.left - 1.0
+    rail_left = snap(min([ring.left - 1.0] + [plate.right - 6.0 for plate in grounded]))
+    if autotransformer:
+        ground = input_leads["LA"][1]
+        rail_left = snap(min(rail_left, ground.left - 2.0))
     ptap(canvas, rail_left, rail_y, snap(bank_right + 2.0 - rail_left), 2.0)
     canvas.metal(1, ring.left, rail_y + 1.0, ring.left + 1.0, ring.bottom + 0.5)
     canvas.metal(1, damp_bottom.left, rail_y + 1.0, damp_bottom.right, damp_bottom.top)
     canvas.label(1, "VSS", rail_left + 0.5, rail_y + 0.3, rail_left + 3.0, rail_y + 1.7)
+
+    # input coil's far end and the small capacitors' bottom plates down to the rail
+    if autotransformer:
+        canvas.metal(6, ground.left, rail_y, ground.right, lead_top)
+        canvas.stack(1, 6, ground.left, rail_y, ground.right, rail_y + 2.0)
+    for plate in grounded:
+        canvas.metal(5, plate.right - 5.0, rail_y, plate.right - 1.0, plate.bottom + 0.5)
+        canvas.stack(1, 5, plate.right - 5.0, rail_y, plate.right - 1.0, rail_y + 2.0)
 
     # VDD bus on TopMetal2: peaking coil, every decoupling capacitor and M2's gate
     bus_bottom, bus_top = rail_y - 10.0, rail_y - 5.0

@@ -4,10 +4,13 @@
 # A coil's target_nh is the inductance the geometry was picked for (modified Wheeler
 # formula, octagonal coefficients); it is not read by the netlist or the layout.
 
+arrangement = "paper order"
+
 [m1]
 w_um = 60.0
 l_um = 0.13
 ng = 6
+count = 1
 
 [m2]
 w_um = 42.0
@@ -17,6 +20,8 @@ ng = 6
 # input centre-tapped coil (L3,4)
 [l34]
 target_nh = 2.9
+target_q = 12.0
+target_k = 0.5
 w_um = 5.0
 s_um = 2.1
 d_um = 90.0
@@ -25,6 +30,8 @@ turns = 4
 # output centre-tapped coil (L1,2)
 [l12]
 target_nh = 9.0
+target_q = 10.0
+target_k = 0.5
 w_um = 4.0
 s_um = 2.1
 d_um = 72.0
@@ -33,6 +40,7 @@ turns = 8
 # series peaking coil to VDD
 [ll]
 target_nh = 1.3
+target_q = 10.0
 w_um = 3.0
 s_um = 2.1
 d_um = 67.6

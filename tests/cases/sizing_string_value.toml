@@ -3,6 +3,8 @@
 # A coil's target_nh is the inductance the geometry was picked for (modified Wheeler
 # formula, octagonal coefficients); it is not read by the netlist or the layout.
 
+arrangement = "paper order"
+
 [m1]
 w_um = "sixty"
 l_um = 0.13

@@ -1,0 +1,106 @@
+# A fixed sizing of the input autotransformer for the reader, netlist and layout tests.
+# It began as a copy of sizing_good.toml and does not follow the committed sizing.
+# Lengths are in um. Coil geometry is the kit PCell's, where d is the inner diameter.
+# A coil's target_nh is the inductance the geometry was picked for (modified Wheeler
+# formula, octagonal coefficients); it is not read by the netlist or the layout.
+
+arrangement = "input autotransformer"
+
+[m1]
+w_um = 40.02
+l_um = 0.13
+ng = 6
+count = 3
+
+[m2]
+w_um = 42.0
+l_um = 0.13
+ng = 6
+
+# pad coil from RFIN to the input coil's centre tap
+[lpad]
+target_nh = 0.5
+target_q = 10.0
+w_um = 5.0
+s_um = 2.1
+d_um = 40.0
+turns = 1
+
+# pad capacitor, RFIN to VSS
+[cpad]
+w_um = 8.0
+l_um = 8.0
+
+# input centre-tapped coil (L3,4)
+[l34]
+target_nh = 2.9
+target_q = 12.0
+target_k = 0.5
+w_um = 5.0
+s_um = 2.1
+d_um = 90.0
+turns = 4
+
+# output centre-tapped coil (L1,2)
+[l12]
+target_nh = 9.0
+target_q = 10.0
+target_k = 0.5
+w_um = 4.0
+s_um = 2.1
+d_um = 72.0
+turns = 8
+
+# series peaking coil to VDD
+[ll]
+target_nh = 1.3
+target_q = 10.0
+w_um = 3.0
+s_um = 2.1
+d_um = 67.6
+turns = 3
+
+# centre-tap and drain capacitors to VSS
+[ctap]
+w_um = 10.0
+l_um = 10.0
+
+[cdrain]
+w_um = 6.0
+l_um = 6.0
+
+# feedback resistor, rppd (about 1.14 kohm)
+[rf]
+w_um = 1.0
+l_um = 4.4
+
+# gate bias feed, rhigh
+[rb]
+w_um = 0.5
+l_um = 20.0
+
+# gate blocking capacitor, cap_cmim
+[cb]
+w_um = 32.0
+l_um = 32.0
+
+# feedback DC block, cap_cmim
+[cf]
+w_um = 26.0
+l_um = 26.0
+
+# output DC block, cap_cmim
+[cout]
+w_um = 36.0
+l_um = 36.0
+
+# supply decoupling, cap_cmim repeated, returned to VSS through rdec
+[cdec]
+w_um = 40.0
+l_um = 40.0
+count = 4
+
+# damping resistor of the decoupling bank, rppd (about 10 ohm)
+[rdec]
+w_um = 30.0
+l_um = 0.885
