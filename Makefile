@@ -10,7 +10,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 SIZING := design/lna_sizing.toml
 
-.PHONY: all netlist layout signoff test review lock clean
+.PHONY: all netlist layout signoff test review study study-search lock clean
 
 all: netlist layout signoff
 
@@ -40,6 +40,19 @@ test: $(VENV)/installed
 # ideal-coil study benches of the second plan review
 review: $(VENV)/installed
 	$(PY) tests/cases/review/run.py
+
+# sizing study on ideal-coil benches: equation seed, bias corners and mismatch, committed sizing
+study: $(VENV)/installed
+	$(PY) tests/cases/study/seed.py
+	$(PY) tests/cases/study/bias.py
+	$(PY) tests/cases/study/corners.py
+	$(PY) tests/cases/study/noise.py tt
+	$(PY) tests/cases/study/noise.py slow_hot
+
+# the study's network search; long, see doc/sizing_study.md
+study-search: $(VENV)/installed
+	$(PY) tests/cases/study/search.py
+	$(PY) tests/cases/study/write_sizing.py
 
 # copies the locked specification; CI never runs this
 lock:
