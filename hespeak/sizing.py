@@ -84,13 +84,7 @@ class Coil:
 
 
 @dataclass(frozen=True)
-class TappedCoil:
-    w_um: float
-    s_um: float
-    d_um: float
-    turns: int
-    target_nh: float
-    target_q: float
+class TappedCoil(Coil):
     target_k: float
 
 
