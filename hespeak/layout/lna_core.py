@@ -163,6 +163,11 @@ def tm2_to_tm1(canvas, left, bottom, right, top):
     canvas.cuts(6, left, bottom, right, top)
 
 
+def strip_under(plate):
+    """Where a bottom plate's way down to the VSS rail starts: its right 4 um."""
+    return db.DBox(plate.right - 5.0, plate.bottom, plate.right - 1.0, plate.bottom)
+
+
 def draw(sizing):
     if sizing.arrangement not in ("paper order", "input autotransformer"):
         raise ValueError(f"the layout cannot draw the {sizing.arrangement} arrangement yet")
@@ -201,7 +206,7 @@ def draw(sizing):
         cpad_top, cpad_bottom = mim(canvas, sizing.cpad, rfin.left - 4.0 - sizing.cpad.w_um, via_bottom - 2.0 - sizing.cpad.l_um)
         canvas.metal(6, cpad_top.right - 2.0, via_bottom - 4.0, rfin.right, via_bottom - 2.0)
         canvas.metal(6, cpad_top.right - 2.0, cpad_top.top - 2.0, cpad_top.right, via_bottom - 2.0)
-        grounded.append(cpad_bottom)
+        grounded.append(strip_under(cpad_bottom))
     else:
         rfin = input_leads["LA"][1]
         canvas.metal(6, rfin.left, RFIN_Y, rfin.right, lead_top)
@@ -236,7 +241,7 @@ def draw(sizing):
             ctap_tab = ctap_top.center().x
             canvas.metal(6, ctap_tab - 3.0, ctap_top.top - 1.0, ctap_tab + 3.0, TAP_ROW_Y + 4.0)
             tm2_to_tm1(canvas, ctap_tab - 3.0, TAP_ROW_Y, ctap_tab + 3.0, TAP_ROW_Y + 4.0)
-            grounded.append(ctap_bottom)
+            grounded.append(strip_under(ctap_bottom))
 
     # cascode pair, M2's drain under the output coil's first lead
     drain_lead = output_leads["LA"][1]
@@ -301,14 +306,16 @@ def draw(sizing):
     cout_top, cout_bottom = mim(canvas, sizing.cout, nout.left - 2.0, CAP_TOP_Y - sizing.cout.l_um)
     canvas.metal(6, nout.left, cout_top.top - 2.0, nout.right, lead_top)
 
-    # drain capacitor on M2's drain lead, growing towards the output DC block
+    # drain capacitor on M2's drain lead, growing away from the output DC block; its way down
+    # to the rail runs between the drain lead and COUT, clear of M2's drain stack and gate exit
     if sizing.cdrain is not None:
-        cdrain_top, cdrain_bottom = mim(canvas, sizing.cdrain, drain_lead.left - 2.0, CAP_TOP_Y - sizing.cdrain.l_um)
-        if cdrain_bottom.right + 3.0 > cout_bottom.left:
-            raise ValueError("the drain capacitor does not fit between the output coil's leads")
-        # its way down starts right of the plate, clear of M2's drain stack
-        canvas.metal(5, cdrain_bottom.right - 2.0, cdrain_bottom.bottom - 3.0, cdrain_bottom.right + 5.0, cdrain_bottom.bottom + 0.5)
-        grounded.append(db.DBox(cdrain_bottom.right + 1.0, cdrain_bottom.bottom - 3.0, cdrain_bottom.right + 5.0, cdrain_bottom.bottom))
+        cdrain_top, cdrain_bottom = mim(canvas, sizing.cdrain, drain_lead.right + 2.0 - sizing.cdrain.w_um,
+                                        CAP_TOP_Y - sizing.cdrain.l_um)
+        way = db.DBox(drain_lead.right + 1.0, cdrain_bottom.bottom - 3.0, drain_lead.right + 3.0, cdrain_bottom.bottom)
+        if way.right + 1.0 > cout_bottom.left:
+            raise ValueError("the drain capacitor's way to VSS does not fit between the output coil's leads")
+        canvas.metal(5, cdrain_bottom.right - 2.0, way.bottom, way.right, cdrain_bottom.bottom + 0.5)
+        grounded.append(way)
     rfout = nout.center().x
     rfout_bottom = cout_bottom.bottom - 12.0
     canvas.metal(5, rfout - 2.0, rfout_bottom, rfout + 2.0, cout_bottom.bottom + 0.5)
@@ -357,7 +364,7 @@ def draw(sizing):
 
     # VSS rail of substrate ties along the bottom
     rail_y = snap(min(nrf_y, damp_bottom.bottom, vb_bottom, rfout_bottom) - 8.0)
-    rail_left = snap(min([ring.left - 1.0] + [plate.right - 6.0 for plate in grounded]))
+    rail_left = snap(min([ring.left - 1.0] + [strip.left - 1.0 for strip in grounded]))
     if autotransformer:
         ground = input_leads["LA"][1]
         rail_left = snap(min(rail_left, ground.left - 2.0))
@@ -370,9 +377,9 @@ def draw(sizing):
     if autotransformer:
         canvas.metal(6, ground.left, rail_y, ground.right, lead_top)
         canvas.stack(1, 6, ground.left, rail_y, ground.right, rail_y + 2.0)
-    for plate in grounded:
-        canvas.metal(5, plate.right - 5.0, rail_y, plate.right - 1.0, plate.bottom + 0.5)
-        canvas.stack(1, 5, plate.right - 5.0, rail_y, plate.right - 1.0, rail_y + 2.0)
+    for strip in grounded:
+        canvas.metal(5, strip.left, rail_y, strip.right, strip.bottom + 0.5)
+        canvas.stack(1, 5, strip.left, rail_y, strip.right, rail_y + 2.0)
 
     # VDD bus on TopMetal2: peaking coil, every decoupling capacitor and M2's gate
     bus_bottom, bus_top = rail_y - 10.0, rail_y - 5.0
