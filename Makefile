@@ -49,9 +49,12 @@ study: $(VENV)/installed
 	$(PY) tests/cases/study/noise.py tt
 	$(PY) tests/cases/study/noise.py slow_hot
 
-# the study's network search; long, see doc/sizing_study.md
+# the study's network search, then a restart around the autotransformer's best; long, see
+# doc/sizing_study.md. It rewrites design/lna_sizing.toml; run make netlist layout after it.
 study-search: $(VENV)/installed
 	$(PY) tests/cases/study/search.py
+	$(PY) tests/cases/study/search.py --start build/study/search/input_autotransformer.json \
+		--spread 0.3 --generations 30 --population 8 --polish 800 --tag _refined
 	$(PY) tests/cases/study/write_sizing.py
 
 # copies the locked specification; CI never runs this

@@ -175,8 +175,9 @@ def block_copy(variant="drawn"):
             line = f"{line} lt={targets[key]['target_nh']}n"
             coils += 1
         lines.append(line)
-    if coils != 3:
-        fail(f"expected 3 coil instances in {BLOCK}, found {coils}")
+    expected = sum(1 for table in targets.values() if isinstance(table, dict) and "target_nh" in table)
+    if coils != expected:
+        fail(f"expected {expected} coil instances in {BLOCK}, found {coils}")
     if bank != targets["cdec"]["count"] + 1:
         fail(f"expected {targets['cdec']['count']} XCDEC and one XRDEC in {BLOCK}, found {bank}")
     return f"* study copy of lna_core, coil targets added, decoupling {variant}\n" + "\n".join(lines) + "\n"

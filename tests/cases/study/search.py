@@ -197,12 +197,32 @@ class Evaluator:
         return cost
 
 
-def search(arrangement, generations, population, polish, jobs, seed):
+def start_box(arrangement, start, spread):
+    """A box around a previous result, inside the full one, and its point in search units."""
+    full = scaled(arrangement)
+    point, box = [], []
+    for (name, _, _), (low, high) in zip(VARIABLES[arrangement], full):
+        value = start["variables"].get(name)
+        if value is None:
+            raise SystemExit(f"the start point has no value for {name}")
+        if name in LINEAR:
+            centre, half = value, spread * (high - low)
+        else:
+            centre, half = math.log10(value), math.log10(1 + spread)
+        centre = min(max(centre, low), high)
+        box.append((max(low, centre - half), min(high, centre + half)))
+        # a start on the box's edge is moved in a hair, which the solver's own scaling needs
+        edge = 1e-9 * (box[-1][1] - box[-1][0])
+        point.append(min(max(centre, box[-1][0] + edge), box[-1][1] - edge))
+    return box, np.array(point)
+
+
+def search(arrangement, generations, population, polish, jobs, seed, start=None, spread=None):
     corners = lna.corners()
     chosen = [corners[name] for name in SEARCH_CORNERS]
     folder = lna.BUILD / "search" / arrangement.replace(" ", "_")
     evaluate = Evaluator(arrangement, chosen, folder)
-    bounds = scaled(arrangement)
+    bounds, first = start_box(arrangement, start, spread) if start else (scaled(arrangement), None)
     started = time.time()
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -213,15 +233,15 @@ def search(arrangement, generations, population, polish, jobs, seed):
         progress.generation = 0
 
         differential_evolution(
-            evaluate, bounds, maxiter=generations, popsize=population, seed=seed,
+            evaluate, bounds, maxiter=generations, popsize=population, seed=seed, x0=first,
             workers=pool.map, updating="deferred", polish=False, tol=0, callback=progress,
         )
 
     # polish, bounded by clipping into the box
     low, high = np.array(bounds).T
-    start = evaluate.best[1]
-    minimize(lambda x: evaluate(np.clip(x, low, high)), start, method="Nelder-Mead",
-             options=dict(maxfev=polish, xatol=1e-4, fatol=1e-5, initial_simplex=_simplex(start, low, high)))
+    best_point = evaluate.best[1]
+    minimize(lambda x: evaluate(np.clip(x, low, high)), best_point, method="Nelder-Mead",
+             options=dict(maxfev=polish, xatol=1e-4, fatol=1e-5, initial_simplex=_simplex(best_point, low, high)))
 
     cost, vector = evaluate.best
     sizing = candidate(arrangement, vector)
@@ -230,7 +250,8 @@ def search(arrangement, generations, population, polish, jobs, seed):
     rows = checker.figures(sizing)
     return dict(
         arrangement=arrangement, seed=seed, generations=generations, population=population,
-        polish=polish, candidates=evaluate.count, failures=evaluate.failures,
+        polish=polish, start=start["file"] if start else None, spread=spread,
+        candidates=evaluate.count, failures=evaluate.failures,
         seconds=round(time.time() - started), shortfall=cost,
         variables={name: float(value) for name, value in unscaled(arrangement, vector).items()},
         sizing=_plain(asdict(sizing)),
@@ -264,13 +285,25 @@ def main(argv=None):
     parser.add_argument("--polish", type=int, default=600)
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--start", type=Path, help="a result to search around, with --spread")
+    parser.add_argument("--spread", type=float, default=0.2,
+                        help="half width of the box around --start: a fraction of each value, of the range for k")
+    parser.add_argument("--tag", default="", help="suffix of the result's file name")
     args = parser.parse_args(argv)
+
+    start = None
+    if args.start:
+        start = json.loads(args.start.read_text(encoding="utf-8"))
+        start["file"] = str(args.start)
 
     output = lna.BUILD / "search"
     output.mkdir(parents=True, exist_ok=True)
     for arrangement in args.arrangement or sorted(VARIABLES):
-        result = search(arrangement, args.generations, args.population, args.polish, args.jobs, args.seed)
-        path = output / f"{arrangement.replace(' ', '_')}.json"
+        if start and start["arrangement"] != arrangement:
+            continue
+        result = search(arrangement, args.generations, args.population, args.polish, args.jobs, args.seed,
+                        start, args.spread if start else None)
+        path = output / f"{arrangement.replace(' ', '_')}{args.tag}.json"
         path.write_text(json.dumps(result, indent=2) + "\n", encoding="utf-8")
         print(f"{arrangement}: shortfall {result['shortfall']:.4f} after {result['candidates']} candidates, "
               f"{result['failures']} failed runs, {result['seconds']} s; wrote {path}")

@@ -84,7 +84,10 @@ def main():
                                            device["cgate"], seed["cb"]))
     f_eq = peaking.input_resonance(lx, ly, lz, seed["rf"], seed["av"], device["cgate"], seed["cb"]) / (2 * math.pi)
     q_t = peaking.input_q(bench.z0_ohm, lx, ly, lz, r_half, r_half, seed["rf"], seed["av"], device["cgate"], seed["cb"])
-    f_noise = peaking.noise_factor(omega0, bench.z0_ohm, device["gm1"], device["gd0"], device["cgate"], q_t,
+    # The terminal conductance at VDS = 10 mV carries the source and drain resistances and can
+    # read below gm, so the seed then takes alpha = gm/gd0 = 1.
+    gd0 = max(device["gd0"], device["gm1"])
+    f_noise = peaking.noise_factor(omega0, bench.z0_ohm, device["gm1"], gd0, device["cgate"], q_t,
                                    device["rg1"], r_half, r_half, lx, seed["rf"], seed["av"])
 
     # simulation of the same seed
