@@ -22,7 +22,12 @@ is not built yet, the key it carries in the project's open-items list is given i
      - The gain is budgeted with gm² Rg Rd (about 21,200 ohm² at 21.7 mS for 10 dB). A gain
        mechanism must be shown on an ideal-coil bench at tt and slow_hot before the coil model
        or the layout is trusted.
-     - Not built yet (``hespeak:check:peaking_equations``, ``lna:spec:s21_min``).
+     - ``tests/test_peaking.py`` tests the gain law (zero at gm Rs = 1, a match with S21 = -2
+       at gm = 40 mS, RF = 150 ohm, ZL = 100 ohm) and the bound. The study's equation seed and
+       its ideal-coil search (``make study``, ``make study-search``, "Sizing study of
+       lna_core") measure the mechanism at every locked corner. It falls 1.64 dB short at
+       slow_hot and fast_cold in that first recorded attempt, and the row stays open
+       (``lna:spec:s21_min``).
    * - R2, gate resistance
      - sg13_lv_nmos defaults to rfmode=0, where the gate resistance is zero. A plain cascode
        read 4.5 to 4.8 dB NF at rfmode=0 and 5.9 to 6.4 dB at rfmode=1, and the default
@@ -41,7 +46,10 @@ is not built yet, the key it carries in the project's open-items list is given i
      - A fourth corner, hot_lowres (ss, 1.26 V, 85 C, res and cap bcs), is in the
        specification, and the tt total is aimed at about 2.7 mA. Benches will bias lna_core
        from a schematic constant-gm reference until bias_cgm exists.
-     - Not built yet (``lna:spec:idd``, ``hespeak:cell:bias_cgm``, ``hespeak:run:crossings``).
+     - ``tests/test_study.py::test_supply_current_at_hot_lowres`` holds the sized stack with its
+       schematic constant-gm reference to the idd row at hot_lowres. ``tests/cases/study/bias.py``
+       (``make study``) prints the total at the four corners and at ff, 85 C, 1.26 V, bcs. Still
+       open: ``lna:spec:idd`` in signoff, ``hespeak:cell:bias_cgm``, ``hespeak:run:crossings``.
    * - R4, mismatch and bias current
      - The kit adds a 2 nm length error per instance (1.5 % of current at L = 0.13 um) that area
        does not average. Over 200 samples M1's current spread was 3.79 % with a 7 um replica and
@@ -50,7 +58,10 @@ is not built yet, the key it carries in the project's open-items list is given i
      - The spread is budgeted term by term from the kit's coefficients. M1 and the replica are
        repeated instances, the replica carries the reference core's current or a longer L at the
        same VGS, and the PMOS mirror and core devices are long-channel.
-     - Not built yet (``lna:spec:id_spread``, ``hespeak:cell:bias_cgm``).
+     - ``hespeak/mismatch.py`` budgets the spread term by term (``tests/test_mismatch.py``), and
+       ``tests/cases/study/bias.py`` compares the budget with a 200-sample Monte Carlo of the
+       schematic reference. M1 is three repeated instances. Still open: ``lna:spec:id_spread``,
+       ``hespeak:cell:bias_cgm``.
    * - R5, 40-sample estimate
      - With 40 samples the sample sigma has an 11 % relative error. A true 3.6 % spread passes
        28 % of the time and a true 3.0 % fails 15 % of the time, so renumbering devices can flip
@@ -68,8 +79,11 @@ is not built yet, the key it carries in the project's open-items list is given i
      - M2 is 42 um wide in six fingers, and C1 is trimmed with MIM rather than with a smaller
        M2. VDS1 - VDsat1 must stay at least 0.1 V at every corner as an optimiser constraint
        read from .op, and the replica is cascoded.
-     - tests/test_sizing.py refuses m2.w_um under 40 um. The rest is not built yet
-       (``hespeak:check:headroom``).
+     - ``hespeak/headroom.py`` reads VDS1 and VDsat1 from the .op and refuses a stack under
+       0.1 V (``tests/test_headroom.py``).
+       ``tests/test_study.py::test_narrow_cascode_is_refused_at_slow_hot`` refuses M2 at 20 um at
+       slow_hot, and ``test_sized_stack_keeps_its_headroom`` passes the sized stack at every
+       corner. ``tests/test_sizing.py`` refuses m2.w_um under 40 um.
    * - R7, start-up bench
      - Measured against its own final value, a dead reference passes on leakage. A constant-gm
        core with no start-up device still started from leakage and ramp displacement current
@@ -118,17 +132,17 @@ Supply lead
    M2's gate and LL share VDD, and the plan had no decoupling on it. A 1 nH lead is
    41 ohm at 6.5 GHz, which puts signal on the cascode gate.
 
-   The first cut of lna_core carried two cap_cmim (about 4.8 pF) straight from VDD to VSS. On an
-   ideal-coil study bench at tt with a 1 nH lead, that bank resonated with the lead at about
-   2.4 GHz, where the gain peaked above 0 dB and K fell to 1.24, which was worse than no bank.
+   The first cut of lna_core carried two cap_cmim (about 4.8 pF) straight from VDD to VSS, which
+   resonated with a 1 nH lead at about 2.4 GHz on an ideal-coil study bench, worse than no bank.
    The block now carries four cap_cmim (about 9.6 pF) returned to VSS through a 10 ohm rppd
    (XCDEC1 to XCDEC4 and XRDEC), close to the characteristic impedance of the lead against the
-   bank. On the same bench this removes the peak and keeps K at 2.76, but the in-band gain of the
-   first-cut sizes still moves by 3.6 dB with the lead. The figures and the command that makes
-   them are in "Study benches for two design-review cases".
+   bank. On the sized block that bank keeps K highest with a 1 nH lead (1.94), but its 10 ohm in
+   the signal return costs 1.37 dB of the least S21, where an undamped bank costs 0.34 dB. The
+   figures and the command that makes them are in "Study benches for two design-review cases".
 
    :Rule: The largest supply-lead inductance is stated, and the rf and ip3 benches include it.
-          The bank and its damping are sized with the gain mechanism of the sizing study.
+          The bank and its damping are sized with the gain mechanism. The sizing study ran
+          without the lead, so this is still to do.
    :Status: Still open (``hespeak:case:supply_lead``).
 
 Coil resistance over temperature

@@ -12,7 +12,7 @@ unreadable result.
 The kit has no inductor model, so the supply-lead bench replaces `inductor3` and `inductor2` with
 ideal study elements that never become part of the block. A centre-tapped coil is two halves of
 L/3 each, coupled with k = 0.5, so its end-to-end inductance equals the coil's target_nh in the
-sizing file. LL is a single inductor at its target. Every coil has a fixed series resistance
+sizing file. LL and the pad coil are single inductors at their targets. Every coil has a fixed series resistance
 that gives Q = 10 end to end at 5 GHz, split evenly between the halves of a T-coil. The runner
 copies the block netlist, adds each coil's target inductance and rewrites the decoupling bank
 for each run as described below.
@@ -42,10 +42,12 @@ resistor is hot as well. The noise benches of the block should therefore report 
 ## Supply lead on VDD
 
 Both RF pins see 50 ohm `.sp` ports, swept from 0.1 to 20 GHz in 10 MHz steps at tt, 27 C and
-1.2 V. VB comes from an ideal source through the block's RB. A DC sweep of VB sets it to 0.569 V,
-which gives 1.301 mA in every run. VDD comes from an ideal 1.2 V source through the lead. S21 min
+1.2 V. VB comes from an ideal source through the block's RB. A DC sweep of VB sets it to 0.519 V,
+which gives 1.302 mA in every run. VDD comes from an ideal 1.2 V source through the lead. S21 min
 and S11 max are taken over 3.1 to 7.92 GHz and the other columns over the whole sweep. The S21
-shift is the largest in-band change of |S21| against the same decoupling with no lead.
+shift is the largest in-band change of |S21| against the same decoupling with no lead. The block
+is the committed `lna_core` of the sizing study (input autotransformer), with the coil stand-ins
+above rather than the study's own, so its figures differ from "Sizing study of lna_core".
 
 The runner builds four versions of the decoupling from the block netlist. "Drawn" is the bank as
 it stands in lna_core, four cap_cmim (about 9.6 pF) returned to VSS through the 10 ohm rppd XRDEC.
@@ -54,24 +56,22 @@ two capacitors (about 4.8 pF) straight to VSS. "None" leaves the bank out.
 
 | Lead | Decoupling | S21 min (dB) | S11 max (dB) | S21 peak (dB) | at (GHz) | K min | at (GHz) | S21 shift (dB) |
 |---|---|---|---|---|---|---|---|---|
-| 0 nH | any | -16.75 | -0.96 | -12.87 | 9.47 | 2.846 | 5.53 | 0 |
-| 1 nH | drawn | -13.29 | -0.99 | -11.75 | 8.77 | 2.755 | 5.64 | 3.63 |
-| 1 nH | undamped | -13.87 | -0.95 | -0.27 | 1.63 | 1.275 | 1.62 | 4.53 |
-| 1 nH | first cut | -12.46 | -0.96 | 1.38 | 2.42 | 1.238 | 2.30 | 10.67 |
-| 1 nH | none | -18.63 | -0.98 | -8.69 | 9.24 | 2.871 | 8.97 | 3.11 |
+| 0 nH | any | 5.18 | -8.07 | 7.06 | 4.36 | 1.799 | 4.54 | 0 |
+| 1 nH | drawn | 3.81 | -7.83 | 6.63 | 5.21 | 1.940 | 4.67 | 1.73 |
+| 1 nH | undamped | 4.84 | -7.43 | 7.22 | 4.32 | 1.843 | 4.66 | 0.70 |
+| 1 nH | first cut | 2.34 | -6.33 | 7.43 | 4.32 | 1.321 | 2.29 | 3.21 |
+| 1 nH | none | 4.85 | -8.42 | 6.26 | 3.36 | 1.563 | 4.41 | 0.93 |
 
-In every run |D| stays at or below 0.964. The input match is poor, with its dip above the band,
-which first-cut sizes and Q = 10 coils lead us to expect.
+In every run |D| stays at or below 0.823.
 
-The first-cut bank made the lead worse than no bank at all. Its two capacitors and the lead form
-a parallel resonance at about 2.4 GHz, where the gain peaks above 0 dB and K falls to 1.24, so
-the bank lifted the cascode gate off ground instead of holding it. A larger plain bank only moves
-the resonance down (1.6 GHz, K of 1.28). We therefore changed the block to the damped bank, whose
-10 ohm is close to the characteristic impedance of 1 nH against 9.6 pF. It removes the peak and
-keeps K at 2.76. On these first-cut sizes the in-band gain still moves by 3.6 dB with a 1 nH lead,
-a little more than with no bank, so the bank and the largest supply lead that the block allows
-have to be settled together with the gain mechanism of the sizing study, on an rf bench that
-includes the lead.
+The first cut of the block had two plain capacitors, which resonated with the lead at about
+2.4 GHz and lifted the cascode gate off ground, so the block was changed to the damped bank, whose
+10 ohm is close to the characteristic impedance of 1 nH against 9.6 pF. On the sized block the
+damped bank keeps K highest with the lead, but its 10 ohm now sits in the signal return in band and
+costs 1.37 dB of the least S21, where the undamped bank costs 0.34 dB. The first-cut bank is worst
+on every column. This is the trade that the two-part bank of the plan answers (a small undamped
+MIM beside a larger one behind a resistor), and the bank and the largest supply lead still have to
+be settled on an rf bench that includes the lead.
 
 ## What was not run
 

@@ -1,0 +1,265 @@
+# Sizing study of lna_core
+
+The study settles the operating point of `lna_core` before any coil model or layout is trusted.
+It runs the block on ideal-coil schematic benches at the locked corners, with M1 biased from a
+schematic constant-gm reference of kit devices, and it ends in the committed sizing
+(`design/lna_sizing.toml`). The result is that the input autotransformer with M1 as three
+instances of 40.02 um at 2.22 mA comes closest, but no sizing inside the 4 mA current row meets
+S21, S11 and NF together at every corner. This is the first of three recorded attempts at those
+rows, and they stay open in `signoff/pending`.
+
+Every figure below was printed by a command of the last section. Ideal coils stand in for the
+kit's `inductor2` and `inductor3` only on these benches and never enter a signed-off block.
+
+## Benches
+
+The rf bench (`tests/cases/study/rf.cir`) takes the cell netlist that `hespeak/netlist.py` writes
+from a sizing, so the study simulates exactly the topology that the layout draws. Each coil is
+replaced by a stand-in (`tests/cases/study/coils.spice`) with the sizing's target inductance, a
+series resistance that gives the target Q end to end at 5 GHz, aluminium's temperature coefficient
+of 0.39 %/K on that resistance and, for `inductor3`, two equal halves coupled with the target k.
+The stand-ins have no winding or substrate capacitance, so their self-resonance is not modelled.
+The Q values sit inside the measured ranges of "A Wideband Low Power Low-Noise Amplifier in CMOS
+Technology", section IV: 12 for L3,4, 10 for L1,2, LL and the pad coil.
+
+Capacitors and resistors are the kit's `cap_cmim`, `rppd` and `rhigh`, M1 and M2 are
+`sg13_lv_nmos` with `rfmode=1`, and the corners are the kit's corner libraries. VDD is an ideal
+source, so the supply lead is not in the study. Both RF pins see 50 ohm `.sp` ports from 0.1 to
+20 GHz. NF comes from `.noise` with RFIN's port as the input and is referred to a 290 K source at
+every corner (`hespeak/measure.py`, tested on a matched attenuator at 16.85, 27 and 85 C). S21 min,
+S11 max and NF max are taken over 3.1 to 7.92 GHz, K and mu over the whole sweep. The band edges
+and port impedance come from `specs/uwb_lna.toml`, the limits and corners from
+`signoff/lna.limits.toml`.
+
+## Why the paper order cannot carry the gain
+
+With the input matched by the feedback resistor alone, S21 = -(gm Rs - 1) ZL/Rs, which is zero at
+gm Rs = 1. The current row leaves M1 about 24 mS (see "Bias and current" below), so gm Rs is only
+1.2 at the 50 ohm port. The seed of `hespeak/peaking.py` (`paper_order_seed`) takes the direct
+match and the paper's equations for the paper order, and `tests/cases/study/seed.py` simulates it:
+
+| Quantity | Equations | ngspice |
+|---|---|---|
+| input resonance (GHz) | 4.95 (eq. 13) | 6.18 (Im ZIN = 0) |
+| ZIN at the centre (ohm) | 25.3 + 27.1j (eq. 10) | 64.2 - 30.1j |
+| S21 at the centre (dB) | -13.5 (gain law) | -36.0 |
+| NF at the centre (dB) | 6.21 (eq. 14) | 17.11 |
+| S21 min, S11 max, NF max in band (dB) | | -42.6, -5.9, 22.97 |
+
+The seed is taken at tt with M1 as sized (gm 24.22 mS, gate capacitance 202.7 fF with the
+cascode in place, drain capacitance 32.4 fF, Rg 14.9 ohm). It gives RF = 61 ohm, CB = 1.5 pF
+(the paper's range), L3,4 = 2.84 nH at k = 0.5, and 0.02 nH for each output coil, because a
+50 ohm drain load peaks its small capacitance with almost no inductance. The terminal conductance
+of M1 at VDS = 10 mV (22.49 mS) reads below gm because the series resistances are in it, so eq. 14
+is taken with gm/gd0 = 1.
+
+The equations put the input resonance of L3,4 and the gate capacitance at the band centre with a
+2.84 nH coil, close to the paper's 2.92 nH, but they take the open-loop gain as a real constant and leave out
+the gate-drain capacitance and the output network's phase, so the simulated resonance and input
+impedance move. The gain law's verdict
+stands in both columns: at gm Rs near 1 the directly matched stage has no gain to give. The lossless
+bound gm^2 Rg Rd needs Rg Rd of about 17,000 ohm^2 for 10 dB at 24 mS, so both ports must be
+stepped up across the band, which is what the coils must do as transformers.
+
+## Arrangement search
+
+`tests/cases/study/search.py` searches the networks of each arrangement that the netlist writer
+renders: the paper order and the input autotransformer. The gate-on-tap arrangement is not
+rendered yet and was not searched. The variables are the target inductance of every coil, the
+couplings of L3,4 and L1,2, RF and every capacitor, on a log scale except the couplings. M1, M2,
+RB and the decoupling bank are fixed. The cost of a candidate is its worst normalised shortfall of
+S21, S11 and NF over the four locked corners, with K and mu under 1.05 and 1, headroom under
+0.1 V and current over 97 % of the row as steep penalties. A differential evolution (seed
+20261224, 60 generations of 10 candidates per variable) is followed by 600 Nelder-Mead steps from
+its best point. A second run restarts around the autotransformer's best, in a box of a factor of 1.3
+each way on every value and 0.135 each way on the couplings (30 generations of 8 per variable,
+then 800 steps).
+
+The coils are bounded where a real coil would stop behaving like a stand-in: L3,4 at 8 nH, L1,2 at
+9 nH, LL at 5 nH and the pad coil at 3 nH end to end, and both couplings from 0.3 to 0.75. An earlier
+run with tighter coil bounds (5 nH for L3,4, 3 nH for LL) ended with both on their bounds, which is
+why they were widened. That run's search code has changed since, so its figures are not quoted.
+
+Worst figure over the four locked corners, with the corner where it falls:
+
+| Run | Candidates | Shortfall | S21 min (dB) | S11 max (dB) | NF max (dB) | K min |
+|---|---|---|---|---|---|---|
+| paper order | 7,244 | 0.352 | 6.48 (slow_hot) | -6.48 (slow_hot, fast_cold) | 4.59 (slow_hot) | 1.05 (fast_cold) |
+| input autotransformer | 8,530 | 0.164 | 8.36 (slow_hot, fast_cold) | -8.36 (slow_hot, fast_cold) | 4.86 (slow_hot) | 1.38 (fast_cold) |
+| autotransformer restart | 3,534 | 0.164 | 8.36 (slow_hot, fast_cold) | -8.36 (slow_hot, fast_cold) | 4.86 (slow_hot) | 1.38 (fast_cold) |
+
+The paper order took 57 minutes and the autotransformer 60 minutes on seven workers, and the
+restart 44 minutes on four. In them 14, 14 and 9 candidates were refused because ngspice reported
+a singular matrix (at the feedback node, at M2's drain or inside M1), which makes a candidate
+infeasible rather than scoring it. The restart moved
+every figure by less than 0.01 dB, so the autotransformer's best is a local optimum inside its
+bounds. The paper order's best L3,4 is 2.70 nH, close to the 2.84 nH of its seed and the paper's 2.92 nH.
+
+The autotransformer wins by a wide margin. The pad coil lands RFIN on the centre tap, the tap half
+of L3,4 to VSS and its coupling to the gate half step the source up towards the gate, and the pad
+capacitor and the leakage of L3,4 take up the gate capacitance. The feedback lands on the tap,
+where the stepped-down output sees the source, and the small CF shapes the feedback with frequency.
+
+The autotransformer's best sits on five bounds: L3,4 at 8 nH with k at 0.75, LL at 5 nH, CB at
+6 pF and CF at 0.1 pF. The first three are the realism bounds above, so the search wants more
+inductance and tighter coupling than we allow a stand-in, which is the step-up that the gain law
+asks for. At k = 0.75 the tap half of L3,4 steps the source up by (1 + k)^2 = 3.1 towards the gate.
+For a stage matched at its gate with source and load both stepped to R, the gain law gives a power
+gain of (gm R - 1)^2, so 10 dB needs gm R = 4.2, that is R = 172 ohm at 24.2 mS, a step-up of 3.4
+from 50 ohm at each port. The small CF lets the feedback fall away at the low band edge, where
+the match needs less of it. The paper order stops at CB = 6 pF and CF = 0.1 pF as well.
+
+## Committed sizing
+
+`tests/cases/study/write_sizing.py` writes `design/lna_sizing.toml` from the best result and picks
+each coil's geometry with the modified Wheeler formula. `tests/cases/study/corners.py` runs the
+committed sizing on the rf bench at the four locked corners and at the crossing ff, 85 C, 1.26 V
+with res and cap bcs, where the constant-gm bias draws the most:
+
+| Corner | IDD (mA) | ID1 (mA) | gm1 (mS) | S21 min (dB) | S11 max (dB) | NF max (dB) | K min | mu min | Flatness (dB) | VDS1 - VDsat1 (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.44 | 2.22 | 24.2 | 8.70 | -9.73 | 4.00 | 1.50 | 1.000 | 1.24 | 0.297 |
+| slow_hot | 2.56 | 2.32 | 23.4 | 8.36 | -8.36 | 4.86 | 1.64 | 1.000 | 0.95 | 0.192 |
+| fast_cold | 2.18 | 1.99 | 24.0 | 8.36 | -8.36 | 3.04 | 1.38 | 1.000 | 1.89 | 0.408 |
+| hot_lowres | 3.63 | 3.28 | 29.1 | 9.39 | -11.15 | 4.60 | 1.47 | 1.000 | 0.91 | 0.235 |
+| ff_hot_lowres | 3.84 | 3.50 | 30.6 | 9.86 | -10.50 | 4.53 | 1.42 | 1.000 | 0.91 | 0.318 |
+
+S21 misses at every corner, S11 at tt, slow_hot and fast_cold, and NF at slow_hot and hot_lowres.
+The current, K, mu and headroom hold everywhere. mu is least at 0.1 GHz, where S21 and S12 vanish
+behind the DC blocks and mu tends to 1 from above (1.00004 at fast_cold). Above 1 GHz its least
+value is 1.006 at fast_cold, a thin margin that the coil model must not erase. The area of the drawn cell with this sizing is 308,552 um2 in
+signoff's run, against the stretch row of 450,000 um2.
+
+`tests/cases/study/noise.py` splits the output noise by device. At slow_hot (shares in %):
+
+| Device | 3.10 GHz | 5.51 GHz | 7.92 GHz |
+|---|---|---|---|
+| M1 (three instances, channel and gate) | 52.8 | 44.1 | 39.8 |
+| of which M1's gate resistance | 19.7 | 17.7 | 13.8 |
+| M2 | 3.5 | 16.2 | 31.7 |
+| of which M2's gate resistance | 1.2 | 5.8 | 11.5 |
+| L3,4 | 26.8 | 22.7 | 16.6 |
+| RF | 9.1 | 9.2 | 4.1 |
+| pad coil | 3.6 | 5.9 | 5.6 |
+| NF (dB) | 4.86 | 3.76 | 4.20 |
+
+NF binds at the low band edge, where the input network steps up least and the loss of the 8 nH
+input coil counts most. At tt the same edge reads 4.00 dB, so F - 1 grows 1.36 times from tt to
+slow_hot, of which 358 K over 300 K gives 1.19 and the hotter coils and lower gm the rest. At the top of the band M2 takes
+almost a third of the noise, a good part of it from its gate resistance, because the capacitance at
+M1's drain lets M2's noise through. The kit's rfmode=1 model gives every instance about 45 ohm of
+gate resistance whatever its width, so splitting M2 into repeated instances, as was done for M1,
+would cut that share.
+
+## Bias and current
+
+The reference (`tests/cases/study/cgm_ref.spice`) is a beta multiplier of long-channel kit devices:
+an `sg13_lv_nmos` core in the ratio 1 to 8 (10 um by 10 um units), an `rppd` of 4 um by 76.1 um,
+a PMOS mirror of 40 um by 5 um units and a start-up. The mirror feeds a replica of M1 that sets VB.
+The replica is four levels of 0.13 um segments in series, each level five fingers of M1's 6.67 um,
+under a cascode whose gate is on VDD, as M2's is. A stack of M1's own short segments keeps M1's
+threshold and follows it over temperature and process at about a fifth of its current density. A
+single long replica was tried (`bias.py --options`) and moved M1's gm by +39.9 % and -36.8 % at
+slow_hot and fast_cold at L = 1 um. Every device is a repeated instance, so each is a mismatch draw of its own.
+
+`tests/cases/study/bias.py` prints, for the LNA stack biased from the reference:
+
+| Corner | Total (mA) | M1 (mA) | Bias chain (mA) | VB (V) | VDS1 (V) | VDsat1 (V) | gm1 (mS) | gm1 against tt |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.443 | 2.224 | 0.219 | 0.568 | 0.479 | 0.181 | 24.22 | 0.0 % |
+| slow_hot | 2.567 | 2.323 | 0.244 | 0.605 | 0.388 | 0.194 | 23.41 | -3.3 % |
+| fast_cold | 2.180 | 1.993 | 0.187 | 0.533 | 0.570 | 0.161 | 23.97 | -1.0 % |
+| hot_lowres | 3.639 | 3.290 | 0.349 | 0.638 | 0.447 | 0.210 | 29.13 | +20.3 % |
+| ff, 85 C, 1.26 V, bcs | 3.850 | 3.507 | 0.343 | 0.525 | 0.540 | 0.219 | 30.60 | +26.4 % |
+
+The constant-gm law holds M1's gm within 3.3 % of tt at slow_hot and fast_cold. Hot with low R
+draws the most, as the law predicts (current as 1/(mu R^2)). The rppd length is set so that both
+hot_lowres and the crossing stay at or under 3.85 mA, which leaves 0.36 mA of the row at hot_lowres
+and 0.15 mA at the crossing. Holding hot_lowres alone to 3.85 mA would put the crossing at
+3.85 x 1.576/1.490 = 4.07 mA, over the row. The bias chain itself draws 0.22 mA at tt, so M1
+gets 2.22 mA. With the start-up the reference reaches 90 % of its
+on-state current within 9.1 us of a 10 us ramp at every corner. Without it the schematic still
+starts, from leakage and the ramp's displacement current (33.9 us at fast_cold), and an .op from
+an off-state nodeset lands on the on state too, so neither can show that the start-up is needed.
+That is left to the start-up bench of `bias_cgm`, with its release from a forced zero-current
+state.
+
+
+
+### Mismatch budget
+
+`hespeak/mismatch.py` adds the kit's VT, beta, length and width terms of every device, each
+weighted by the device's effect on M1's current at tt (gm/Id from the .op, dI/dL from a 2 nm
+step, the group's share from a 1 mV VT shift of the whole group in the bench):
+
+| Device | VT | beta | Length | Width | Resistance | Device total |
+|---|---|---|---|---|---|---|
+| M1 (three instances) | +0.996 | +0.117 | +1.278 | +0.005 | | 1.625 |
+| replica levels A to D | -0.38 to -0.56 | -0.04 to -0.05 | -0.20 to -0.32 | | | 0.435 to 0.647 |
+| core diode XND | -0.150 | -0.034 | -0.012 | -0.027 | | 0.157 |
+| mirror diode XPD | -0.143 | -0.029 | -0.050 | -0.013 | | 0.155 |
+| reference rppd | | | | | +0.116 | 0.116 |
+| M2 | +0.089 | +0.016 | +0.068 | +0.001 | | 0.113 |
+| XPN, XRC, XNR, XPO | | | | | | 0.085, 0.064, 0.055, 0.042 |
+
+Figures are sigma/mean of M1's current in %, and a minus sign means the device moves M1's current
+against its own.
+
+The total is 1.97 %, against the design target of 2.8 %. M1's own length term is the largest,
+because the kit draws one 2 nm length error per instance that area does not average. With the
+same 120 um as two instances M1's own terms grow to 1.86 % and the total to 2.17 %, and one
+instance would add its whole 2 nm draw to a single device, so M1 is three repeated instances. A
+200-sample Monte Carlo at tt (seeds 1001 to 1008) gives 2.02 % with a 95 % interval of 1.84 to
+2.24 %, which holds the budget.
+
+## Headroom
+
+`hespeak/headroom.py` reads VDS1 and VDsat1 (the PSP model's `vdss`) from the .op and refuses a
+stack whose margin falls under 0.1 V at any corner. The sized stack keeps at least 0.192 V, at
+slow_hot. With M2 at 20 um instead of 42 um the margin at slow_hot falls to 0.072 V (VDS1 0.266 V,
+VDsat1 0.194 V) and the check refuses it (`tests/test_study.py`).
+
+## First recorded attempt at S21, S11 and NF
+
+Inside the 4 mA row, with ideal coils bounded as above, the best sizing misses S21 by 1.64 dB and
+S11 by 1.64 dB at slow_hot and fast_cold, and NF by 0.36 dB at slow_hot (4.86 dB). The current,
+stability and headroom rows hold with margin. So S21, S11 and NF stay open in `signoff/pending`
+with these figures, and no limit changes.
+
+What limits them, from the runs above:
+
+- The current row fixes gm. Constant-gm bias draws 1.49 times its tt current at hot_lowres and
+  1.58 times at the crossing, so M1 gets 2.22 mA at tt and about 24 mS. At that gm the stage
+  needs a step-up of about 3.4 at each port, across the whole band, to give 10 dB matched.
+- The input coil gives at most (1 + k)^2 of it, and the search sits on k = 0.75 and on the largest
+  input coil and LL we let a stand-in be. A planar centre-tapped coil of the kit is not likely to
+  couple more tightly. The spiral model of build step 3 will say what k and self-resonance the
+  kit's `inductor3` really has.
+- The 8 nH input coil that carries the step-up costs a quarter of the noise at the low band edge,
+  and the hot corners add 36 % to F - 1, so NF misses at slow_hot while it holds at tt.
+- The gain and the match trade through the feedback: the minimax search leaves S21 and S11 short
+  by the same 1.64 dB at two corners, which is where one is bought with the other.
+
+The next attempts can move M2 into repeated instances for its gate-resistance noise, search M1's
+width with the reference's resistor following it, add the output make-up coil for unequal
+halves, and take coupling, loss and self-resonance from the spiral model instead of
+bounds.
+
+## Reproducing the figures
+
+| Command | Prints | Run time on eight cores |
+|---|---|---|
+| `make study` | the seed table, the bias corners, start-up and mismatch, the corner table and the noise tables of the committed sizing | about two minutes |
+| `make study-search` | both searches and the restart, then rewrites `design/lna_sizing.toml` | about three hours |
+| `build/venv/bin/python tests/cases/study/bias.py --options` | the replica options | under a minute |
+| `build/venv/bin/python -m pytest tests/test_study.py` | the headroom and current tests on the committed sizing | seconds |
+
+Each ngspice run writes its own folder under `build/study/`. The search results are JSON files in
+`build/study/search/`, with the seed, the counts and each corner's figures.
+
+## What was not run
+
+The supply lead, the ground lead and the coils' self-resonance and substrate loss are not in these
+benches, and no coil geometry was checked against a field solver or the kit's own estimate. The
+Monte Carlo ran at tt only. IIP3 was not simulated. The gate-on-tap arrangement and a make-up coil
+for unequal output halves were not searched. None of these figures is a sign-off figure.
