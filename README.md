@@ -20,7 +20,7 @@ On a fresh machine two commands do everything:
 `make netlist`, `make layout` and `make signoff` run one step each. `make review` reruns the
 ideal-coil study benches behind "Study benches for two design-review cases" (doc/review_cases.md).
 `make study` reruns the benches behind "Sizing study of lna_core" (doc/sizing_study.md), and
-`make study-search` its network search, which takes about an hour on eight cores.
+`make study-search` its network search, which takes about three hours on eight cores.
 `make lock` copies the locked specification into `signoff/`; CI never runs it.
 
 The block is described in doc/lna_core.md, its sizing study in doc/sizing_study.md, and
