@@ -189,8 +189,8 @@ def draw(sizing):
     load_leads = coil_terminals(canvas, ll)
     lead_top = COIL_ROW_Y + 1.0
 
-    # RFIN, on the pad coil in the autotransformer and on the input coil otherwise. The
-    # one-turn pad coil has both leads on TopMetal2, so RFIN drops to TopMetal1 below the tap row.
+    # RFIN, on the pad coil in the autotransformer and on the input coil otherwise. A one-turn
+    # pad coil has both leads on TopMetal2, so RFIN then drops to TopMetal1 below the tap row.
     grounded = []
     if autotransformer:
         pad_leads = coil_terminals(canvas, pad_coil)

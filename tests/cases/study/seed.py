@@ -1,6 +1,5 @@
 """Paper-order seed of lna_core from the peaking equations, against the ideal-coil rf bench."""
 
-import cmath
 import json
 import math
 import sys

@@ -58,9 +58,9 @@ TopMetal2 width and space errors, so the sizing reader takes only even turns for
 ## Layout
 
 The coils stand in a row with their leads facing down: LPAD, L3,4, L1,2 and LL from left to right.
-Each PCell's IND region is kept clear of the others. The one-turn pad coil has both leads on
-TopMetal2. RFIN drops from its first lead to TopMetal1 below the tap row, with CPAD beside it on
-the outer side. Its second lead joins the TopMetal2 tap row, which crosses over the grounded
+Each PCell's IND region is kept clear of the others. RFIN runs down from the pad coil's first
+lead on TopMetal1, with CPAD beside it on the outer side. A one-turn pad coil has both leads on
+TopMetal2, and RFIN then drops to TopMetal1 below the tap row. Its second lead joins the TopMetal2 tap row, which crosses over the grounded
 TopMetal1 lead of L3,4 to the centre tap and on to the tab of CF. CTAP hangs from the same row
 between the two input coils. The grounded lead of L3,4 runs down on TopMetal1 to the VSS rail. CB
 hangs from the far lead of L3,4, and CF sits beside it. COUT hangs from the far lead of L1,2 with
