@@ -4,13 +4,18 @@ KLAYOUT ?= klayout
 VENV := build/venv
 PY := $(VENV)/bin/python
 
+# KLayout-PEX wants Python 3.12, so it gets a venv of its own
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+PEXVENV := build/pexvenv
+KPEX_VERSION := 0.11.1
+
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 SIZING := design/lna_sizing.toml
 
-.PHONY: all netlist layout signoff test review study study-search lock clean
+.PHONY: all netlist layout signoff test review study study-search models spiral-report pex-venv lock clean
 
 all: netlist layout signoff
 
@@ -19,6 +24,13 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
+
+$(PEXVENV)/installed:
+	$(PYTHON312) -m venv $(PEXVENV)
+	$(PEXVENV)/bin/python -m pip install --quiet klayout-pex==$(KPEX_VERSION)
+	touch $@
+
+pex-venv: $(PEXVENV)/installed
 
 netlist:
 	$(PYTHON) -m hespeak.netlist $(SIZING) cells/lna_core.spice
@@ -34,8 +46,15 @@ layout:
 signoff: netlist layout
 	signoff run signoff/lna.toml
 
-test: $(VENV)/installed
-	$(PY) -m pytest -q tests
+test: $(VENV)/installed $(PEXVENV)/installed
+	KPEX=$(CURDIR)/$(PEXVENV)/bin/kpex $(PY) -m pytest -q tests
+
+# SPICE form of the own spiral model, and its coil report in doc/spiral_model.md
+models: $(VENV)/installed
+	$(PY) -m hespeak.spiral_spice models/inductors.spice
+
+spiral-report: $(VENV)/installed
+	$(PY) -m hespeak.spiral_report $(SIZING) doc/spiral_model.md
 
 # ideal-coil study benches of the second plan review
 review: $(VENV)/installed

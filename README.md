@@ -21,10 +21,13 @@ On a fresh machine two commands do everything:
 ideal-coil study benches behind "Study benches for two design-review cases" (doc/review_cases.md).
 `make study` reruns the benches behind "Sizing study of lna_core" (doc/sizing_study.md), and
 `make study-search` its network search, which takes about three hours on eight cores.
-`make lock` copies the locked specification into `signoff/`; CI never runs it.
+`make models` rewrites `models/inductors.spice`, the SPICE form of the own coil model, and
+`make spiral-report` its coil table in doc/spiral_model.md. `make lock` copies the locked
+specification into `signoff/`; CI never runs it.
 
-The block is described in doc/lna_core.md, its sizing study in doc/sizing_study.md, and
-doc/design_review.rst tracks the findings of the plan's design review.
+The block is described in doc/lna_core.md, its sizing study in doc/sizing_study.md, the model
+of the kit's coils in doc/spiral_model.md, and doc/design_review.rst tracks the findings of the
+plan's design review.
 
 ## Tools
 
@@ -37,6 +40,7 @@ The project needs these on PATH, and `.ci/run` stops when one is missing:
 | ngspice | benches, from the kit's models |
 | Magic, Netgen | signoff's own extraction and matching |
 | Python 3.11 or newer | the `hespeak` package |
+| Python 3.12 | KLayout-PEX 0.11.1, in `build/pexvenv` (`make pex-venv`; `PYTHON312` names the interpreter) |
 
 The kit is IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`).
 
@@ -45,3 +49,7 @@ The kit is IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`).
 `signoff run signoff/lna.toml` is the project's sign-off. A block counts as signed off only when
 the last line it prints reads `SIGNOFF PASS`. Until then every item that is not built or not met
 stands in `signoff/pending` with its reason, and the run ends in `SIGNOFF OPEN`.
+
+Test cases that fail today stay in the suite as expected failures. They are listed with their
+reasons in `tests/misses.txt`, which CI prints after `signoff/pending`; a listed case that starts
+to pass fails the run until its row is removed.
