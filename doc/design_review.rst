@@ -101,7 +101,14 @@ is not built yet, the key it carries in the project's open-items list is given i
      - The model is anchored to the kit's lEstim and rEstim at the PCell default within 10 %,
        declared as ``inductor3 LA LC LB SUB`` with SI parameters, and compared through a
        KLayout-PEX extracted one-coil cell.
-     - Not built yet (``hespeak:check:spiral_model``).
+     - ``tests/test_spiral.py``: the winding's Wheeler inductance is held within 10 % of lEstim
+       for both cells, and d read as the outer diameter falls outside it. The complete model
+       between the pins (leads and TopVia2 arrays added) misses the kit's estimate and stays a
+       listed miss, with the reason in "Own spiral model for the kit's coils".
+       ``tests/test_spiral_pex.py`` extracts a one-coil ``inductor3`` cell with KLayout-PEX
+       (2.5D, RC), checks the ``LA LC LB sub!`` order and SI values, and holds L and Q at 5 GHz
+       to the Python form within 2 % with equal halves. ``test_spice_form_matches_python``
+       compares the two forms directly at -40 and 85 C.
 
 Second review of the plan
 -------------------------
