@@ -284,11 +284,17 @@ def crossing_length(geometry):
     return 2 * (w / math.sqrt(2) + (0.5 + 0.4143) * s + w)
 
 
+def winding_length(geometry):
+    """Turns on TopMetal2; each crossing's underpass takes the place of a piece of turn."""
+    crossings = (geometry.turns - 1) * crossing_length(geometry)
+    return sum(OCTAGON * geometry.centre_diameter(turn) for turn in range(geometry.turns)) - crossings
+
+
 def metal_lengths(geometry):
     """Conductor length on TopMetal2 and on TopMetal1 between the pins."""
-    turns = sum(OCTAGON * geometry.centre_diameter(turn) for turn in range(geometry.turns))
-    leads = 2 * lead_length(geometry)
     crossings = (geometry.turns - 1) * crossing_length(geometry)
+    turns = winding_length(geometry)
+    leads = 2 * lead_length(geometry)
     if geometry.leads_on_tm1:
         return turns, crossings + leads
     return turns + leads, crossings
@@ -302,6 +308,12 @@ def resistance_parts(geometry):
         "tm1": TM1_SHEET * on_tm1 / geometry.w,
         "vias": via_arrays(geometry) * TOPVIA2_OHM / via_count(geometry),
     }
+
+
+def winding_resistance(geometry):
+    """DC resistance of the turns and their underpasses alone, without leads and vias."""
+    crossings = (geometry.turns - 1) * crossing_length(geometry)
+    return (TM2_SHEET * winding_length(geometry) + TM1_SHEET * crossings) / geometry.w
 
 
 def skin_factor(sheet, thickness, frequency):

@@ -66,8 +66,7 @@ def anchor_section():
     defaults = (("inductor3", 2, 2.1, 25.84, 2, 221.5, 1.386), ("inductor2", 2, 2.1, 15.48, 1, 33.303, 0.5777))
     for cell, w, s, d, turns, kit_l, kit_r in defaults:
         geometry = sp.Geometry.from_um(cell, w, s, d, turns)
-        turns_length = sum(sp.OCTAGON * geometry.centre_diameter(i) for i in range(turns))
-        winding_r = (sp.TM2_SHEET * turns_length + sp.TM1_SHEET * (turns - 1) * sp.crossing_length(geometry)) / geometry.w
+        winding_r = sp.winding_resistance(geometry)
         lines.append(f"| {cell} | {kit_l:g} | {sp.wheeler(geometry) * 1e12:.1f} | "
                      f"{sp.elements(geometry).inductance * 1e12:.1f} | {kit_r:g} | {winding_r:.3f} | "
                      f"{sp.series_resistance(geometry, 0.0):.3f} |")

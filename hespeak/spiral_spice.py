@@ -68,7 +68,7 @@ def _body(cell):
 * resistance, metal and TopVia2 arrays, then the skin-effect ladder
 .param turns_len = {{hs_oct*(n*(d + w) + (w + s)*n*(n - 1))}}
 .param cross_len = {{2*(w/sqrt(2) + {_number(0.5 + 0.4143)}*s + w)}}
-.param len_tm2 = {{turns_len + (ontm1 > 0.5 ? 0 : 2*lead)}}
+.param len_tm2 = {{turns_len - (n - 1)*cross_len + (ontm1 > 0.5 ? 0 : 2*lead)}}
 .param len_tm1 = {{(n - 1)*cross_len + (ontm1 > 0.5 ? 2*lead : 0)}}
 .param rtm2 = {{{_number(sp.TM2_SHEET)}*len_tm2/w}}
 .param rtm1 = {{{_number(sp.TM1_SHEET)}*len_tm1/w}}

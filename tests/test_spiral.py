@@ -53,9 +53,7 @@ def test_winding_inductance_near_kit_estimate(cell):
 @pytest.mark.parametrize("cell", ["inductor3", "inductor2"])
 def test_winding_resistance_near_kit_estimate(cell):
     geometry, _, resistance = KIT_DEFAULTS[cell]
-    turns = sum(sp.OCTAGON * geometry.centre_diameter(i) for i in range(geometry.turns))
-    winding = sp.TM2_SHEET * turns / geometry.w
-    winding += sp.TM1_SHEET * (geometry.turns - 1) * sp.crossing_length(geometry) / geometry.w
+    winding = sp.winding_resistance(geometry)
     assert within(winding, resistance, 0.10), f"{winding:.3f} ohm against {resistance} ohm"
 
 
