@@ -134,6 +134,19 @@ def instance_texts(canvas, instance, pair):
     return found
 
 
+def instance_ring(canvas, instance, pair):
+    """Outer and inner boxes in um of the closed ring on one layer of a placed instance."""
+    region = db.Region(instance.cell.begin_shapes_rec(canvas.layer(pair))).merged()
+    rings = [polygon for polygon in region.each() if polygon.holes() > 0]
+    if not rings:
+        raise RuntimeError(f"{instance.cell.name} draws no closed ring on layer {pair[0]}/{pair[1]}")
+    ring = max(rings, key=lambda polygon: polygon.bbox().area())
+    inner = db.Polygon(list(ring.each_point_hole(0))).bbox()
+    outer = ring.bbox()
+    trans, dbu = instance.cplx_trans, canvas.layout.dbu
+    return outer.transformed(trans).to_dtype(dbu), inner.transformed(trans).to_dtype(dbu)
+
+
 def instance_pins(canvas, instance, pair):
     """Merged pin shapes of one layer of a placed instance, as boxes in um."""
     region = db.Region(instance.cell.begin_shapes_rec(canvas.layer(pair))).merged()

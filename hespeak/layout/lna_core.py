@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from .geometry import VIA1, VIA2, Canvas, instance_box, instance_pins, instance_texts, snap, um
+from .geometry import METAL, VIA1, VIA2, Canvas, instance_box, instance_pins, instance_ring, instance_texts, snap, um
 
 TM1_PIN = (126, 2)
 TM2_PIN = (134, 2)
@@ -62,6 +62,7 @@ class Rfnmos:
         if len(self.strips) != mos.ng + 1:
             raise RuntimeError(f"rfnmos with {mos.ng} fingers drew {len(self.strips)} Metal2 strips")
         bounds = instance_box(canvas, self.instance, (1, 0))
+        self.ring, self.ring_hole = instance_ring(canvas, self.instance, METAL[1])
         self.width = bounds.right - x + 0.03
         self.height = bounds.top - y + 0.03
         self.strip_right = self.strips[0].right - x
@@ -97,6 +98,23 @@ class Rfnmos:
         canvas.metal(2, left - 0.05, self.y + 0.05, right + 0.05, self.y + 0.33)
         canvas.box(VIA2, left + 0.06, self.y + 0.095, left + 0.25, self.y + 0.285)
         canvas.box(VIA1, right - 0.25, self.y + 0.095, right - 0.06, self.y + 0.285)
+
+    def tie_below(self, side_bottom, side_top):
+        """Metal2 strap from the guard ring's bottom side down to a Metal1 ring side below it."""
+        canvas = self.canvas
+        left, right = self.ring_hole.left, self.source_bar[0] - 0.3
+        canvas.metal(2, left, side_bottom, right, self.ring_hole.bottom)
+        canvas.cuts(1, left, side_bottom, right, side_top)
+        canvas.cuts(1, left, self.ring.bottom, right, self.ring_hole.bottom)
+
+    def tie_left(self, side_left, side_right):
+        """Metal2 strap from the guard ring's left side across to a Metal1 ring side left of it."""
+        canvas = self.canvas
+        middle = (self.ring_hole.bottom + self.ring_hole.top) / 2
+        bottom, top = middle - 1.0, middle + 1.0
+        canvas.metal(2, side_left, bottom, self.ring_hole.left, top)
+        canvas.cuts(1, side_left, bottom, side_right, top)
+        canvas.cuts(1, self.ring.left, bottom, self.ring_hole.left, top)
 
     def gate(self, exit_left, exit_right, bottom):
         """Metal2 bar on the gate ring's bottom side and an exit down to bottom."""
@@ -262,11 +280,13 @@ def draw(sizing):
     if cf_bottom.right + 10.0 > ring.left:
         raise ValueError("the input capacitors reach the cascode pair; the coil row must be spread")
 
-    # ties of the PCell guard rings to the outer ring, each M1 from below
-    canvas.metal(1, ring.left + 0.5, DEVICE_Y + 2.0, m1_x + 0.3, DEVICE_Y + 4.0)
-    for m1 in m1s[1:]:
-        canvas.metal(1, m1.x + 0.5, DEVICE_Y - 1.5, m1.x + 1.2, DEVICE_Y + 0.3)
-    canvas.metal(1, ring.right - 0.5, DEVICE_Y + 2.0, m2_x + 0.3, DEVICE_Y + 4.0)
+    # PCell guard ring ties, each M1 from below and M2 from its left
+    # Keep these on Metal2. A Metal1 tie makes a PCell ring part of the outer ring's polygon, and
+    # the kit's LVS (KLayout 0.30) can split that polygon with the PCell ring's hole filled in,
+    # which shorts the transistor's gate and drain to VSS.
+    for m1 in m1s:
+        m1.tie_below(ring.bottom, ring.bottom + 1.0)
+    m2.tie_left(ring.right - 1.0, ring.right)
 
     # M1 sources to ground, M1 drains to M2's source
     link_bottom, link_top = DEVICE_Y + 6.6, DEVICE_Y + 7.2
