@@ -30,15 +30,19 @@ def misses(row):
 
 
 def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    model_coils = "--model-coils" in argv
+    argv = [arg for arg in argv if arg != "--model-coils"]
     path = Path(argv[0]) if argv else lna.ROOT / "design" / "lna_sizing.toml"
     sizing = load(path)
     corners = lna.corners(with_crossings=True)
-    folders = {name: lna.BUILD / "corners" / name for name in corners}
-    jobs = [lna.rf_job(sizing, corner, folders[name]) for name, corner in corners.items()]
+    folders = {name: lna.BUILD / ("corners_model" if model_coils else "corners") / name for name in corners}
+    jobs = [lna.rf_job(sizing, corner, folders[name], model_coils) for name, corner in corners.items()]
     rows = [lna.rf_figures(folders[job.folder.name], log, corners[job.folder.name])
             for job, log in zip(jobs, run_all(jobs))]
 
-    print(f"{path.relative_to(lna.ROOT) if path.is_absolute() else path}, {sizing.arrangement}, ideal-coil stand-ins")
+    stand_ins = "own spiral model" if model_coils else "ideal-coil stand-ins"
+    print(f"{path.relative_to(lna.ROOT) if path.is_absolute() else path}, {sizing.arrangement}, {stand_ins}")
     print("| Corner | IDD (mA) | ID1 (mA) | gm1 (mS) | S21 min (dB) | S11 max (dB) | NF max (dB) | K min | mu min "
           "| Flatness (dB) | VDS1 - VDsat1 (V) | Misses |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|")

@@ -110,7 +110,8 @@ def m1_names(sizing):
     return [line.split()[0].lower() for line in render(sizing).splitlines() if line.startswith("XM1")]
 
 
-def rf_job(sizing, corner, folder):
+def rf_job(sizing, corner, folder, model_coils=False):
+    """With model_coils the cell keeps its kit coils and the own spiral model stands in for them."""
     bench = plan()
     devices = [f"@n.x1.{name}.nsg13_lv_nmos" for name in m1_names(sizing)]
     deck = Template((HERE / "rf.cir").read_text(encoding="utf-8")).substitute(
@@ -122,10 +123,11 @@ def rf_job(sizing, corner, folder):
         sp_points=SP_POINTS, sp_start=f"{bench.stability_hz[0]:g}", sp_stop=f"{bench.stability_hz[1]:g}",
         noise_points=NOISE_POINTS, noise_start=f"{bench.band_hz[0]:g}", noise_stop=f"{bench.band_hz[1]:g}",
     )
+    coils = ROOT / "models" / "inductors.spice" if model_coils else HERE / "coils.spice"
     files = {
-        "coils.spice": (HERE / "coils.spice").read_text(encoding="utf-8"),
+        "coils.spice": coils.read_text(encoding="utf-8"),
         "cgm_ref.spice": (HERE / "cgm_ref.spice").read_text(encoding="utf-8"),
-        "lna_core.spice": study_cell(sizing),
+        "lna_core.spice": render(sizing) if model_coils else study_cell(sizing),
     }
     return Job(f"rf {corner.name}", deck, folder, files, timeout=300)
 

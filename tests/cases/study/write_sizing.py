@@ -1,58 +1,35 @@
 """Write design/lna_sizing.toml from the best arrangement of the study's search.
 
-Coil geometry is picked with the modified Wheeler formula (octagonal coefficients, d the inner
-diameter) for each target inductance. It stands until the own spiral model picks geometry.
+Coil geometry is picked by the own spiral model (hespeak/spiral.py) for each target inductance:
+the highest Q at the band centre among the coils that stay inductive across the band.
 """
 
 import json
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lna  # noqa: E402
 
-from hespeak.sizing import COIL_GRID_UM, COIL_S_MIN_UM, SizingError, coil_min_d_um, load  # noqa: E402
+from hespeak import spiral  # noqa: E402
+from hespeak.sizing import SizingError, load  # noqa: E402
 
-MU0 = 4e-7 * math.pi
-WHEELER_K1, WHEELER_K2 = 3.57, 3.55
-
-# trace width of each coil, um; wider traces on the input for its Q
-WIDTH_UM = {"l34": 5.0, "l12": 4.0, "ll": 3.0, "lpad": 5.0}
 CELL = {"l34": "inductor3", "l12": "inductor3", "ll": "inductor2", "lpad": "inductor2"}
-D_MAX_UM = 300.0
 
 
-def wheeler_nh(w_um, s_um, d_um, turns):
-    outer = d_um + 2 * turns * w_um + 2 * (turns - 1) * s_um
-    average = (outer + d_um) / 2
-    fill = (outer - d_um) / (outer + d_um)
-    return WHEELER_K1 * MU0 * turns**2 * average * 1e-6 / (1 + WHEELER_K2 * fill) * 1e9
+def band_hz():
+    band = tomllib.loads((lna.ROOT / "specs" / "uwb_lna.toml").read_text(encoding="utf-8"))["band"]
+    return band["low_ghz"] * 1e9, band["high_ghz"] * 1e9
 
 
 def pick(name, target_nh):
-    """Turns and inner diameter on the PCell grid for the smallest coil that reaches the target."""
-    w, s = WIDTH_UM[name], COIL_S_MIN_UM
-    turns_allowed = range(2, 11, 2) if CELL[name] == "inductor3" else range(1, 9)
-    best = None
-    for turns in turns_allowed:
-        low = coil_min_d_um(w, s, turns)
-        if wheeler_nh(w, s, low, turns) > target_nh:
-            continue
-        if wheeler_nh(w, s, D_MAX_UM, turns) < target_nh:
-            continue
-        high = D_MAX_UM
-        for _ in range(60):
-            middle = (low + high) / 2
-            low, high = (middle, high) if wheeler_nh(w, s, middle, turns) < target_nh else (low, middle)
-        d = max(round(high / COIL_GRID_UM) * COIL_GRID_UM, coil_min_d_um(w, s, turns))
-        outer = d + 2 * turns * w + 2 * (turns - 1) * s
-        if best is None or outer < best[0]:
-            best = (outer, turns, round(d, 2))
-    if best is None:
-        raise SystemExit(f"no {CELL[name]} of w = {w} um reaches {target_nh:.3f} nH")
-    _, turns, d = best
-    return dict(w_um=w, s_um=s, d_um=d, turns=turns)
+    low, high = band_hz()
+    choice = spiral.choose(CELL[name], target_nh * 1e-9, math.sqrt(low * high), high)
+    geometry = choice.geometry
+    return dict(w_um=round(geometry.w * 1e6, 2), s_um=round(geometry.s * 1e6, 3),
+                d_um=round(geometry.d * 1e6, 2), turns=geometry.turns)
 
 
 def best_result(folder):
@@ -81,8 +58,8 @@ def render(result, others):
         f"# tests/cases/study/search.py, {result['file']} (seed {result['seed']}, {result['generations']} generations",
         f"# of {result['population']} per variable, {result['polish']} polish steps).",
         f"# Worst normalised shortfall of each result in build/study/search: {ranked}.",
-        "# Lengths in um. Coil geometry is the kit PCell's (d the inner diameter), picked with the modified",
-        "# Wheeler formula for target_nh; target_q and target_k are what the study benches simulate.",
+        "# Lengths in um. Coil geometry is the kit PCell's (d the inner diameter), picked by hespeak/spiral.py",
+        "# for target_nh; target_q and target_k are what the study's ideal-coil benches simulate.",
         "",
         f'arrangement = "{result["arrangement"]}"',
         "",
