@@ -50,9 +50,9 @@ the paper order (RFIN on one end of L3,4, no pad parts), which the tests use.
 | XRDEC | rppd | damping of the decoupling bank |
 
 Each coil has a target inductance, Q and (for `inductor3`) coupling in the sizing file, which the
-study benches simulate with ideal stand-ins. The geometries were picked with the modified Wheeler
-formula (octagonal coefficients, d as the inner diameter) for the target inductances and stand
-until the own spiral model picks them. The kit's inductor3 PCell draws an odd turn count with
+study benches simulate with ideal stand-ins. The geometry of each coil is picked by the own
+spiral model for its target inductance ("Own spiral model for the kit's coils"), and the model's
+k and Q then follow from that geometry. The kit's inductor3 PCell draws an odd turn count with
 TopMetal2 width and space errors, so the sizing reader takes only even turns for L3,4 and L1,2.
 
 ## Layout

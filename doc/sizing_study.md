@@ -111,8 +111,10 @@ the match needs less of it. The paper order stops at CB = 6 pF and CF = 0.1 pF a
 
 ## Committed sizing
 
-`tests/cases/study/write_sizing.py` writes `design/lna_sizing.toml` from the best result and picks
-each coil's geometry with the modified Wheeler formula. `tests/cases/study/corners.py` runs the
+`tests/cases/study/write_sizing.py` writes `design/lna_sizing.toml` from the best result. It first
+picked each coil's geometry with a modified Wheeler formula whose K1 was 3.57 instead of the
+octagonal 2.25, so those coils had only about 63 % of their targets; it now picks them with the
+own spiral model. The table below is the ideal-coil bench and does not depend on the geometry. `tests/cases/study/corners.py` runs the
 committed sizing on the rf bench at the four locked corners and at the crossing ff, 85 C, 1.26 V
 with res and cap bcs, where the constant-gm bias draws the most:
 
@@ -127,8 +129,10 @@ with res and cap bcs, where the constant-gm bias draws the most:
 S21 misses at every corner, S11 at tt, slow_hot and fast_cold, and NF at slow_hot and hot_lowres.
 The current, K, mu and headroom hold everywhere. mu is least at 0.1 GHz, where S21 and S12 vanish
 behind the DC blocks and mu tends to 1 from above (1.00004 at fast_cold). Above 1 GHz its least
-value is 1.006 at fast_cold, a thin margin that the coil model must not erase. The area of the drawn cell with this sizing is 308,552 um2 in
-signoff's run, against the stretch row of 450,000 um2.
+value is 1.006 at fast_cold, a thin margin that the coil model must not erase. The area of the drawn cell was 308,552 um2 in
+signoff's run with the first coil geometry, and 629,907 um2 with the model's coils, against the
+stretch row of 450,000 um2. The same sizing with the model's coils on the rf bench is in "Own
+spiral model for the kit's coils".
 
 `tests/cases/study/noise.py` splits the output noise by device. At slow_hot (shares in %):
 
