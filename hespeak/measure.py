@@ -1,6 +1,8 @@
 """S-parameter, stability and noise figures from ngspice output."""
 
+import warnings
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -101,3 +103,45 @@ def read_noise_factor(path, source_ohm):
     if np.any(data[:, 1] < 0):
         raise SimError(f"{path}: negative noise density")
     return data[:, 0], 1.0 + data[:, 1] / (4.0 * K_BOLTZMANN * T0_K * source_ohm)
+
+
+def read_touchstone(path):
+    """A two-port Touchstone file, as ngspice's wrs2p writes it, read with scikit-rf."""
+    import skrf
+
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"{path}: no such Touchstone file")
+    if not path.read_text(encoding="utf-8", errors="replace").strip():
+        raise SimError(f"{path}: the Touchstone file is empty")
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            network = skrf.Network(str(path))
+    except Exception as error:
+        raise SimError(f"{path}: cannot read the Touchstone data ({error})") from None
+    if network.nports != 2 or len(network.f) == 0:
+        raise SimError(f"{path}: holds {network.nports} ports and {len(network.f)} points, not a two-port")
+    if not np.all(np.isfinite(network.s)) or np.any(np.diff(network.f) <= 0):
+        raise SimError(f"{path}: holds values that are not finite or frequencies that do not rise")
+    return TwoPort(np.asarray(network.f, dtype=float), np.asarray(network.s))
+
+
+def bandwidth_3db(freq, s21_db):
+    """Width of the band around the S21 peak that stays within 3 dB of it, edges interpolated."""
+    freq, s21_db = np.asarray(freq, dtype=float), np.asarray(s21_db, dtype=float)
+    peak = int(np.argmax(s21_db))
+    floor = s21_db[peak] - 10 * np.log10(2)
+    edges = []
+    for step in (-1, 1):
+        index = peak
+        while 0 <= index + step < len(freq) and s21_db[index + step] >= floor:
+            index += step
+        outside = index + step
+        if not 0 <= outside < len(freq):
+            raise SimError(f"S21 stays within 3 dB of its peak up to the edge of the data at "
+                           f"{freq[index] / 1e9:g} GHz")
+        edges.append(np.interp(floor, sorted([s21_db[index], s21_db[outside]]),
+                               [freq[index], freq[outside]] if s21_db[index] < s21_db[outside]
+                               else [freq[outside], freq[index]]))
+    return edges[1] - edges[0]
