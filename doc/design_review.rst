@@ -35,9 +35,13 @@ is not built yet, the key it carries in the project's open-items list is given i
      - High
      - M1 and M2 use the kit's RF MOS device with rfmode=1. The NF budget adds the
        feedback-match floor, coil loss and device terms, and extraction runs in RC mode.
-     - Not built yet (``hespeak:check:noise_sizing``, ``hespeak:check:extracted_rfmode``,
-       ``lna:spec:nf_max``). M1 and M2 already carry rfmode=1 in the lna_core netlist, and lvs
-       holds the layout to it.
+     - ``tests/test_noise_sizing.py`` matches three rfmode=1 devices at 5 GHz at one static bias
+       and compares the study's noise sizing (eq. 14) with ``.noise``. The RF card's 45 ohm per
+       instance and the simulated Rg step (equal to the gate-resistance term within 3 %) pass.
+       The equation's F - 1 is five times the simulated one (5.36 against 1.08), from its
+       induced-gate term, and those cases stay listed misses (``hespeak:check:noise_sizing``).
+       The rf bench (``benches/rf.sp``) reads NF with rfmode=1 devices at every corner. Still
+       open: ``hespeak:check:extracted_rfmode``, ``lna:spec:nf_max``.
    * - R3, worst supply current
      - Constant-gm current goes as 1/(mu R²), and the locked corners pair hot with high R and
        cold with low R. At ss, 85 C and res bcs the total rose to 4.4 to 5.0 mA against 3.1 to
