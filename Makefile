@@ -15,7 +15,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 SIZING := design/lna_sizing.toml
 
-.PHONY: all netlist layout signoff test review study study-search models spiral-report pex-venv lock clean
+.PHONY: all netlist layout benches datasheet signoff test review study study-search models spiral-report pex-venv lock clean
 
 all: netlist layout signoff
 
@@ -35,6 +35,9 @@ pex-venv: $(PEXVENV)/installed
 netlist:
 	$(PYTHON) -m hespeak.netlist $(SIZING) cells/lna_core.spice
 
+benches: $(VENV)/installed
+	$(PY) -m hespeak.decks benches
+
 # The kit's PCell library writes fixed file names under TMPDIR while it loads, so
 # each layout run gets a folder of its own to keep parallel runs apart.
 layout:
@@ -43,7 +46,7 @@ layout:
 	$(KLAYOUT) -zz -r hespeak/layout/build.py -rd sizing=$(SIZING) -rd output=build/gds/lna_core.gds && \
 	rm -rf "$$TMPDIR"
 
-signoff: netlist layout
+signoff: netlist layout $(VENV)/installed
 	signoff run signoff/lna.toml
 
 test: $(VENV)/installed $(PEXVENV)/installed
@@ -55,6 +58,12 @@ models: $(VENV)/installed
 
 spiral-report: $(VENV)/installed
 	$(PY) -m hespeak.spiral_report $(SIZING) doc/spiral_model.md
+
+# schematic run of the benches at every locked corner, and the datasheet from its spec table
+DATASHEET_RUN := signoff sim signoff/lna.toml rf --schematic
+datasheet: netlist $(VENV)/installed
+	$(DATASHEET_RUN)
+	$(PY) -m hespeak.datasheet build/signoff/lna.sim.rf/spec/table.md "$(DATASHEET_RUN)" doc/datasheet.md
 
 # ideal-coil study benches of the second plan review
 review: $(VENV)/installed

@@ -21,7 +21,9 @@ On a fresh machine two commands do everything:
 ideal-coil study benches behind "Study benches for two design-review cases" (doc/review_cases.md).
 `make study` reruns the benches behind "Sizing study of lna_core" (doc/sizing_study.md), and
 `make study-search` its network search, which takes about three hours on eight cores.
-`make models` rewrites `models/inductors.spice`, the SPICE form of the own coil model, and
+`make benches` renders the ngspice decks in `benches/` from the Jinja2 templates in
+`hespeak/decks` and `specs/uwb_lna.toml`, and `make datasheet` runs the benches on the schematic
+at every locked corner and writes doc/datasheet.md from that run's spec table. `make models` rewrites `models/inductors.spice`, the SPICE form of the own coil model, and
 `make spiral-report` its coil table in doc/spiral_model.md. `make lock` copies the locked
 specification into `signoff/`; CI never runs it.
 
