@@ -59,11 +59,14 @@ models: $(VENV)/installed
 spiral-report: $(VENV)/installed
 	$(PY) -m hespeak.spiral_report $(SIZING) doc/spiral_model.md
 
-# schematic run of the benches at every locked corner, and the datasheet from its spec table
-DATASHEET_RUN := signoff sim signoff/lna.toml rf --schematic
+# schematic runs of the benches at every locked corner, and the datasheet from their spec tables
+# signoff sim exits non-zero when a row misses, so its status is ignored and the table is
+# removed first; a run that left no table stops the generator.
 datasheet: netlist $(VENV)/installed
-	$(DATASHEET_RUN)
-	$(PY) -m hespeak.datasheet build/signoff/lna.sim.rf/spec/table.md "$(DATASHEET_RUN)" doc/datasheet.md
+	rm -rf build/signoff/lna.sim.rf
+	-signoff sim signoff/lna.toml rf --schematic
+	$(PY) -m hespeak.datasheet doc/datasheet.md \
+		"signoff sim signoff/lna.toml rf --schematic" build/signoff/lna.sim.rf/spec/table.md
 
 # ideal-coil study benches of the second plan review
 review: $(VENV)/installed
