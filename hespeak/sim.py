@@ -33,6 +33,7 @@ class Job:
     folder: Path
     files: dict = field(default_factory=dict)
     timeout: float = 600.0
+    seed: int = 1
 
 
 def pdk_root():
@@ -55,8 +56,10 @@ def run(job):
     shutil.copy(spiceinit(), folder / ".spiceinit")
     for name, text in job.files.items():
         (folder / name).write_text(text, encoding="utf-8")
+    # every random source of the run starts from the job's seed, set under the title line
+    title, separator, body = job.deck.partition("\n")
     deck = folder / "deck.cir"
-    deck.write_text(job.deck, encoding="utf-8")
+    deck.write_text(f"{title}\n.option seed={int(job.seed)}\n{body}" if separator else job.deck, encoding="utf-8")
 
     if shutil.which("ngspice") is None:
         raise SimError(f"{deck}: ngspice is not on PATH")

@@ -107,3 +107,24 @@ def test_run_all_keeps_job_order(tmp_path):
     logs = run_all(jobs, workers=3)
 
     assert [figures(log, ["vb"])["vb"] for log in logs] == pytest.approx([0.5, 0.75, 0.9])
+
+
+NOISY = """seeded source
+V1 A 0 dc 0 trrandom(2 1n 0 1)
+R1 A 0 1k
+.control
+set num_threads=1
+tran 1n 20n
+let last = v(A)[10]
+print last
+.endc
+.end
+"""
+
+
+def test_a_run_repeats_with_its_seed(tmp_path):
+    first = figures(run(Job("a", NOISY, tmp_path / "a")), ["last"])
+    again = figures(run(Job("b", NOISY, tmp_path / "b")), ["last"])
+    other = figures(run(Job("c", NOISY, tmp_path / "c", seed=7)), ["last"])
+    assert first == again
+    assert first != other
