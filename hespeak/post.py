@@ -1,6 +1,6 @@
 """Figures of one bench run from what ngspice left in its folder; signoff runs this after the deck.
 
-    python -m hespeak.post rf [FOLDER]      FOLDER defaults to $SIGNOFF_DIR
+    python -m hespeak.post rf|ip3 [FOLDER]      FOLDER defaults to $SIGNOFF_DIR
 """
 
 import math
@@ -12,6 +12,7 @@ import numpy as np
 
 from . import peaking
 from . import spec as specification
+from . import twotone
 from .measure import (band_greatest, band_least, bandwidth_3db, db20, edwards_mu, read_noise_factor,
                       read_touchstone, rollett_k)
 from .sim import SimError, figures
@@ -51,7 +52,18 @@ def rf(folder, vdd, spec):
     return values
 
 
-BENCHES = {"rf": rf}
+def ip3(folder, vdd, spec):
+    log_path = folder / "run.log"
+    if not log_path.is_file():
+        raise SimError(f"{log_path}: no ngspice log")
+    log = log_path.read_text(encoding="utf-8", errors="replace")
+    twotone.check_steps(log, len(twotone.FILES), str(log_path))
+    run_s = twotone.run_seconds(log, str(log_path))
+    low, high = (twotone.measure(folder / name, level, spec) for name, level in zip(twotone.FILES, spec.levels_dbm))
+    return {**twotone.intercept(low, high), "ip3_run_s": run_s}
+
+
+BENCHES = {"rf": rf, "ip3": ip3}
 
 
 def main(argv=None):

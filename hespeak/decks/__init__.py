@@ -1,18 +1,38 @@
 """ngspice decks of the LNA's benches, rendered from Jinja2 templates and the spec file."""
 
+import math
 import sys
 from pathlib import Path
 
 import jinja2
 
 from .. import spec as specification
+from .. import twotone
 
 HERE = Path(__file__).resolve().parent
-BENCHES = ("rf",)
+BENCHES = ("rf", "ip3")
 
 # frequency grids
 SP_POINTS = 400
 NOISE_POINTS = 50
+
+# two-tone transient: output step, and the largest time step as a part of it
+STEPS_PER_PERIOD = 30
+# A largest step of 5 or 2.5 ps leaves the step to the error control at reltol 1e-5, and
+# linearize then interpolates uneven steps into products next to the IM3 bins. A quarter
+# of the output step keeps every step at the largest.
+SUBSTEPS = 4
+
+
+def tone_emf(level_dbm, z0):
+    """Peak EMF behind z0 of a sine with this available power."""
+    return math.sqrt(8 * z0 * 10 ** (level_dbm / 10) * 1e-3)
+
+
+def two_tone_step(spec):
+    """A step that divides the record, at least STEPS_PER_PERIOD to the upper tone's period."""
+    samples = math.ceil(spec.record_s * spec.f2_hz * STEPS_PER_PERIOD / 10000) * 10000
+    return spec.record_s / samples
 
 
 def context(spec, deck_folder):
@@ -31,6 +51,13 @@ def context(spec, deck_folder):
         "noise_stop": f"{spec.rows_hz[1]:g}",
         "f1": f"{spec.f1_hz:g}",
         "f2": f"{spec.f2_hz:g}",
+        "tones": [f"{spec.f1_hz:.12g}", f"{spec.f2_hz:.12g}"],
+        "amplitudes": [f"{tone_emf(level, spec.z0_ohm):.6g}" for level in spec.levels_dbm],
+        "tstep": f"{two_tone_step(spec):.12g}",
+        "tmax": f"{two_tone_step(spec) / SUBSTEPS:.12g}",
+        "settle": f"{spec.settle_s:.12g}",
+        "tstop": f"{spec.settle_s + spec.record_s:.12g}",
+        "files": twotone.FILES,
     }
 
 
