@@ -1,6 +1,7 @@
 """ngspice decks of the LNA's benches, rendered from Jinja2 templates and the spec file."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -40,7 +41,7 @@ def context(spec, deck_folder):
     root = specification.ROOT
     cgm_ref = root / "tests" / "cases" / "study" / "cgm_ref.spice"
     return {
-        "cgm_ref": Path(*[".."] * len(Path(deck_folder).resolve().relative_to(root).parts), cgm_ref.relative_to(root)),
+        "cgm_ref": os.path.relpath(cgm_ref, Path(deck_folder).resolve()),
         "z0": f"{spec.z0_ohm:g}",
         "lead_h": f"{spec.lead_h:g}",
         "sp_points": SP_POINTS,
