@@ -15,7 +15,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 SIZING := design/lna_sizing.toml
 
-.PHONY: all netlist layout benches datasheet signoff test review study study-search models spiral-report pex-venv lock clean
+.PHONY: all netlist layout benches datasheet size size-smoke signoff test review study study-search models spiral-report pex-venv lock clean
 
 all: netlist layout signoff
 
@@ -67,6 +67,17 @@ datasheet: netlist $(VENV)/installed
 	-signoff sim signoff/lna.toml rf --schematic
 	$(PY) -m hespeak.datasheet doc/datasheet.md \
 		"signoff sim signoff/lna.toml rf --schematic" build/signoff/lna.sim.rf/spec/table.md
+
+# worst-corner search of the sizing over every locked corner; long, see doc/sizing_run.md.
+# It rewrites design/lna_sizing.toml; run make netlist layout after it.
+size: $(VENV)/installed
+	$(VENV)/bin/hespeak size
+
+# the same search on a fixed small budget at one corner, into build/smoke; CI runs it
+size-smoke: $(VENV)/installed
+	$(VENV)/bin/hespeak size --trials 8 --population 4 --generations 1 --corners tt \
+		--sizing build/smoke/lna_sizing.toml --report build/smoke/sizing_run.md --work build/smoke/work
+	$(PY) -c "from hespeak.sizing import load; load('build/smoke/lna_sizing.toml')"
 
 # ideal-coil study benches of the second plan review
 review: $(VENV)/installed

@@ -6,12 +6,13 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import decks
+from . import decks, spiral
 from . import spec as specification
 from .netlist import render
 from .post import rf_figures, rf_fom
 from .measure import read_noise_factor, read_touchstone
-from .sim import Job, SimError, figures, run_all
+from .sim import Job, SimError, figures, run, run_all
+from .sizing import SizingError
 
 ROOT = specification.ROOT
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
@@ -160,3 +161,230 @@ def binding_limits(path=LIMITS):
 
 def is_finite(value):
     return isinstance(value, float) and math.isfinite(value)
+
+
+# search
+
+INFEASIBLE = 1e3
+PENALTY = 10.0
+COST_ROWS = ("s21_min", "s11_max", "nf_max")
+PENALTY_ROWS = ("idd", "k_min", "mu_min")
+
+
+def cost(worst, limits):
+    """Worst normalised shortfall of S21, S11 and NF, with current, K and mu as steep penalties."""
+    short = shortfall(worst, limits)
+    main = max(short[row] for row in COST_ROWS if row in short)
+    penalty = sum(PENALTY * max(0.0, short[row]) for row in PENALTY_ROWS if row in short)
+    return main + penalty
+
+
+def margin(worst, limits):
+    """Least normalised margin over every binding row; negative where a row misses."""
+    return -max(shortfall(worst, limits).values())
+
+
+@dataclass
+class Record:
+    phase: str
+    arrangement: str
+    values: dict
+    document: dict | None
+    results: dict | None
+    worst: dict | None
+    error: str | None
+    cost: float
+
+
+def _run_one(job):
+    try:
+        run(job)
+        return None
+    except SimError as error:
+        return str(error)
+
+
+def evaluate_many(points, bounds, spec, corner_set, folder, workers, phase):
+    """Records of (arrangement, values) points, every corner run of the batch in one pool."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from .bounds import BoundsError, sizing_of
+
+    limits = binding_limits()
+    prepared, jobs = [], []
+    for index, (arrangement, values) in enumerate(points):
+        base = Path(folder) / f"candidate{index}"
+        try:
+            sizing, document = sizing_of(bounds, arrangement, values, math.sqrt(spec.band_hz[0] * spec.band_hz[1]))
+        except (BoundsError, SizingError, spiral.SpiralError) as error:
+            prepared.append((arrangement, values, None, None, str(error)))
+            continue
+        prepared.append((arrangement, values, sizing, document, None))
+        for corner in corner_set.values():
+            text, files = rf_deck(sizing, corner, base / corner.name, spec)
+            jobs.append(((index, corner.name), Job(f"rf {corner.name}", text, base / corner.name, files, timeout=300)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        errors = dict(zip([key for key, _ in jobs], pool.map(_run_one, [job for _, job in jobs])))
+
+    records = []
+    for index, (arrangement, values, sizing, document, error) in enumerate(prepared):
+        results = worst = None
+        if error is None:
+            failed = [message for (number, _), message in errors.items() if number == index and message]
+            if failed:
+                error = failed[0]
+        if error is None:
+            try:
+                base = Path(folder) / f"candidate{index}"
+                results = {name: rf_corner_figures(base / name, corner, spec) for name, corner in corner_set.items()}
+                worst = worst_corner(results)
+                low, where = worst["m1_vds_margin_v"]
+                if low < HEADROOM_MIN_V:
+                    error = f"VDS1 - VDsat1 is {low:.3f} V at {where}, under {HEADROOM_MIN_V} V"
+            except (SimError, OptimiseError, ValueError) as problem:
+                error = str(problem)
+        value = INFEASIBLE if error else cost(worst, limits)
+        records.append(Record(phase, arrangement, dict(values), document, results, worst, error, value))
+    return records
+
+
+def _children_seconds():
+    import resource
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def point_of(variables, unit):
+    """Values of the variables at a point of the unit cube."""
+    values = {}
+    for variable, x in zip(variables, unit):
+        x = min(max(float(x), 0.0), 1.0)
+        if variable.choices:
+            values[variable.name] = variable.choices[min(int(x * len(variable.choices)), len(variable.choices) - 1)]
+        elif variable.log:
+            values[variable.name] = variable.low * (variable.high / variable.low) ** x
+        else:
+            values[variable.name] = variable.low + x * (variable.high - variable.low)
+    return values
+
+
+def unit_of(variables, values):
+    unit = []
+    for variable in variables:
+        value = values[variable.name]
+        if variable.choices:
+            unit.append((variable.choices.index(value) + 0.5) / len(variable.choices))
+        elif variable.log:
+            unit.append(math.log(value / variable.low) / math.log(variable.high / variable.low))
+        else:
+            unit.append((value - variable.low) / (variable.high - variable.low))
+    return unit
+
+
+def best_margin(records, limits):
+    feasible = [margin(record.worst, limits) for record in records if record.error is None]
+    return max(feasible) if feasible else float("nan")
+
+
+def phase_one(bounds, spec, corner_set, trials, seed, workers, folder, progress):
+    """optuna on the cost, the same number of trials for each arrangement."""
+    import optuna
+
+    from .bounds import variables as variables_of
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    limits = binding_limits()
+    batch = max(1, workers // len(corner_set))
+    records = []
+    for arrangement in bounds.arrangements:
+        variables = variables_of(bounds, arrangement)
+        study = optuna.create_study(sampler=optuna.samplers.TPESampler(seed=seed))
+        done = 0
+        while done < trials:
+            asked = [study.ask() for _ in range(min(batch, trials - done))]
+            points = []
+            for trial in asked:
+                values = {}
+                for variable in variables:
+                    if variable.choices:
+                        values[variable.name] = trial.suggest_categorical(variable.name, list(variable.choices))
+                    else:
+                        values[variable.name] = trial.suggest_float(variable.name, variable.low, variable.high,
+                                                                    log=variable.log)
+                points.append((arrangement, values))
+            batch_records = evaluate_many(points, bounds, spec, corner_set, folder, workers, "one")
+            for trial, record in zip(asked, batch_records):
+                study.tell(trial, record.cost)
+            records += batch_records
+            done += len(asked)
+            own = [record for record in records if record.arrangement == arrangement]
+            progress(f"phase one, {arrangement}: trial {done} of {trials}, {len(records)} evaluations, "
+                     f"best margin {best_margin(own, limits):+.4f}")
+    return records
+
+
+def _objectives(record):
+    if record.error:
+        return [INFEASIBLE] * 3
+    return [record.worst["nf_max_db"][0], -record.worst["s21_min_db"][0], record.worst["idd_ma"][0]]
+
+
+def _violations(record, limits):
+    if record.error:
+        return [INFEASIBLE] * len(limits)
+    short = shortfall(record.worst, limits)
+    return [short[row] for row in limits]
+
+
+def phase_two(bounds, spec, corner_set, starts, population, generations, seed, workers, folder, progress):
+    """NSGA-II over worst-corner NF, S21 and current with every binding row as a constraint,
+    for each arrangement, seeded with phase one's best points of that arrangement."""
+    import numpy as np
+    from pymoo.algorithms.moo.nsga2 import NSGA2
+    from pymoo.core.evaluator import Evaluator
+    from pymoo.core.population import Population
+    from pymoo.core.problem import Problem
+    from pymoo.problems.static import StaticProblem
+    from pymoo.termination import get_termination
+
+    from .bounds import variables as variables_of
+
+    limits = binding_limits()
+    records = []
+    for arrangement in bounds.arrangements:
+        variables = variables_of(bounds, arrangement)
+        problem = Problem(n_var=len(variables), n_obj=3, n_ieq_constr=len(limits), xl=0.0, xu=1.0)
+        rng = np.random.default_rng(seed)
+        seeds = [unit_of(variables, record.values) for record in starts.get(arrangement, [])][:population]
+        initial = np.array(seeds + [list(rng.random(len(variables))) for _ in range(population - len(seeds))])
+        algorithm = NSGA2(pop_size=population, sampling=Population.new("X", initial))
+        algorithm.setup(problem, termination=get_termination("n_gen", generations), seed=seed, verbose=False)
+        generation = 0
+        while algorithm.has_next():
+            offspring = algorithm.ask()
+            points = [(arrangement, point_of(variables, x)) for x in offspring.get("X")]
+            batch_records = evaluate_many(points, bounds, spec, corner_set, folder, workers, "two")
+            static = StaticProblem(problem, F=np.array([_objectives(record) for record in batch_records]),
+                                   G=np.array([_violations(record, limits) for record in batch_records]))
+            Evaluator().eval(static, offspring)
+            algorithm.tell(infills=offspring)
+            records += batch_records
+            generation += 1
+            own = [record for record in records if record.arrangement == arrangement]
+            progress(f"phase two, {arrangement}: generation {generation} of {generations}, "
+                     f"{len(records)} evaluations, best margin {best_margin(own, limits):+.4f}")
+    return records
+
+
+def pareto(records):
+    """Records that no other record beats in NF, S21 and current together."""
+    feasible = [record for record in records if record.error is None]
+    front = []
+    for record in feasible:
+        mine = _objectives(record)
+        beaten = any(all(a <= b for a, b in zip(_objectives(other), mine)) and _objectives(other) != mine
+                     for other in feasible)
+        if not beaten:
+            front.append(record)
+    return front

@@ -182,6 +182,15 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise fail(f"not valid TOML ({error})") from None
 
+    return from_document(document, source)
+
+
+def from_document(document, source):
+    """A checked Sizing from the tables of a sizing file, already parsed."""
+
+    def fail(message):
+        return SizingError(f"{source}: {message}")
+
     sizing = _read_sizing(document, fail)
     _check_bounds(sizing, fail)
     return sizing

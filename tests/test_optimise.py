@@ -54,3 +54,22 @@ def test_unreadable_corner_file_fails(tmp_path):
     (tmp_path / "limits.toml").write_text("kind = 'analog'\n")
     with pytest.raises(optimise.OptimiseError, match="cannot read the corners"):
         optimise.corners(tmp_path / "limits.toml")
+
+
+def test_command_needs_a_subcommand(capsys):
+    from hespeak import cli
+
+    assert cli.main([]) == 2
+    assert "hespeak size" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--corners", "nokit_corner"], "no locked corner nokit_corner"),
+    (["--trials", "0"], "--trials must be at least 1"),
+    (["--bounds", "absent_bounds.toml"], "absent_bounds.toml: no such bounds file"),
+])
+def test_size_refuses_bad_arguments(arguments, words, capsys):
+    from hespeak import size
+
+    assert size.main(arguments) == 1
+    assert words in capsys.readouterr().err
