@@ -129,7 +129,9 @@ NF at hot corners
    :Rule: The added noise is referred to a 50 ohm source at 290 K at every corner. The NF
           reduction is tested on a matched attenuator at 85 C against
           F = 1 + (L - 1) x 358/290.
-   :Status: Not built yet (``hespeak:case:nf_290k``).
+   :Status: Built. The rf bench's post script refers the added noise to 290 K, and
+            ``tests/test_rf_bench.py`` runs a matched 6 dB attenuator through the rendered rf
+            deck at 27 and 85 C against F = 1 + (L - 1) T/290.
 
 Corner crossings
    ``make crossings`` runs only the dc bench, which has no limit for a single run. The crossing
@@ -152,9 +154,11 @@ Supply lead
    figures and the command that makes them are in "Study benches for two design-review cases".
 
    :Rule: The largest supply-lead inductance is stated, and the rf and ip3 benches include it.
-          The bank and its damping are sized with the gain mechanism. The sizing study ran
-          without the lead, so this is still to do.
-   :Status: Still open (``hespeak:case:supply_lead``).
+          The bank and its damping are sized with the gain mechanism.
+   :Status: Built. ``specs/uwb_lna.toml`` states a 1 nH lead, both benches drive VDD through it
+            (``tests/test_rf_bench.py::test_spec_values_reach_the_deck``), and ``hespeak size``
+            searches the bank's count and damping resistor with the rest of the block
+            ("Sizing run of lna_core").
 
 Coil resistance over temperature
    The coil model's resistances have no temperature coefficient. Aluminium's is about
@@ -162,7 +166,9 @@ Coil resistance over temperature
 
    :Rule: Coil resistances carry the metal's temperature coefficient, skin depth included. R and
           Q are tested at -40, 27 and 85 C.
-   :Status: Not built yet (``hespeak:case:coil_tempco``).
+   :Status: Built. The own spiral model's series resistors carry 0.39 %/K from 27 C, skin part
+            included, and ``tests/test_spiral.py`` checks R at -40, 27 and 85 C in the Python
+            and SPICE forms.
 
 Slow supply ramp
    A start-up bench with only a 1 us ramp can pass a start-up circuit that relies on the ramp's
@@ -171,3 +177,53 @@ Slow supply ramp
    :Rule: The 1 us case stays, and a 10 ms ramp and a release from a forced zero-current state
           at full VDD are added, each at every corner.
    :Status: Not built yet (``hespeak:case:startup_slow_ramp``).
+
+Review of the optimiser (R14 to R18)
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 30 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14, feedback on the pad
+     - With RF landing on RFIN ahead of the pad coil, K fell to 0.82 at tt and 0.54 at fast_cold
+       while S21 and S11 still passed.
+     - High
+     - RF lands on the input coil's centre tap, behind the pad coil.
+     - The rf bench's ``k_min`` and ``mu_min`` at every corner, judged in every candidate of
+       ``hespeak size`` and in signoff; ``tests/test_netlist.py::test_autotransformer_feedback_lands_behind_the_pad_coil``.
+   * - R15, search budget
+     - A two-tone run costs about 100 rf runs, so IIP3 in the loop does not fit.
+     - High
+     - The loop runs the rf bench only, budgets are stated in core-hours a phase, and CI's
+       smoke run has a row of its own.
+     - The phase table of "Sizing run of lna_core" gives core-hours a phase, and the CI time
+       table in ``.ci/run`` prints the smoke run's row. IIP3 is not yet run on the final front
+       (``hespeak:part:optimiser_iip3``).
+   * - R16, AC ground of the input coil
+     - A MIM at the input coil's far end cost NF and S11 and left RFIN without a DC path.
+     - Medium
+     - That end is tied to VSS, and the port table says RFIN must see no DC.
+     - ``tests/test_netlist.py::test_autotransformer_input_network`` and the port table of
+       "lna_core".
+   * - R17, devices the cell could not hold
+     - The ranked output wanted unequal halves on a symmetric inductor3, and three small MIMs of
+       the schematic were missing from the cell.
+     - Medium
+     - Every device of each arrangement is listed and searched; a make-up coil keeps the output
+       network's total inductance.
+     - ``design/lna_bounds.toml`` names each searched device of each arrangement, and drc and
+       lvs of the sized cell pass in signoff. The make-up coil and the gate-on-tap arrangement
+       are not built (``hespeak:part:gate_on_tap``, ``hespeak:part:makeup_coil``).
+   * - R18, ranking without temperature and lead
+     - The ranked schematic read NF 5.14 dB at slow_hot once the coil resistance rose, and drew
+       3.87 mA at hot_lowres before the bias.
+     - Medium
+     - Equal trial counts for each arrangement, each candidate judged at its worst corner with
+       the coil temperature coefficient and the stated lead.
+     - The per-arrangement table of "Sizing run of lna_core".

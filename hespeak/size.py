@@ -113,7 +113,7 @@ def report(args, arguments, speed, phases, records, front, chosen, limits, bound
     lines += ["", "## Chosen point", "",
               f"The {chosen.arrangement}, the front member with the largest least normalised margin "
               f"({optimise.margin(chosen.worst, limits):+.4f}). IIP3 was not run on the front; the ip3 bench "
-              "takes over an hour a corner in its 1 MHz form and no shorter form is built.", ""]
+              "takes about half an hour a corner in its 1 MHz form and no shorter form is built.", ""]
     lines += corner_table(chosen)
     lines += ["", "Rows that bind, with their normalised shortfall (positive misses): " + (", ".join(binding) or "none")
               + ".", "", "Variables within 2 % of a bound: " + ("; ".join(near_bounds(bounds, chosen)) or "none") + ".",
