@@ -2,8 +2,9 @@
 
 `lna_core` is a single-ended cascode LNA with centre-tapped coils at both ports, after "A Wideband
 Low Power Low-Noise Amplifier in CMOS Technology", sections III and IV. The sizing study ("Sizing
-study of lna_core") chose the input autotransformer arrangement, so the input differs from the
-paper's figure while the output network is the paper's.
+study of lna_core") and the worst-corner search ("Sizing run of lna_core") both chose the input
+autotransformer arrangement, so the input differs from the paper's figure while the output
+network is the paper's.
 
 RFIN sees a pad capacitor CPAD to VSS and a series pad coil LPAD (`inductor2`) that lands on the
 centre tap of the input coil L3,4 (`inductor3`). One end of L3,4 is tied to VSS and the other end
@@ -49,10 +50,10 @@ the paper order (RFIN on one end of L3,4, no pad parts), which the tests use.
 | XCDEC1 to XCDEC4 | cap_cmim | VDD decoupling |
 | XRDEC | rppd | damping of the decoupling bank |
 
-Each coil has a target inductance, Q and (for `inductor3`) coupling in the sizing file, which the
-study benches simulate with ideal stand-ins. The geometry of each coil is picked by the own
-spiral model for its target inductance ("Own spiral model for the kit's coils"), and the model's
-k and Q then follow from that geometry. The kit's inductor3 PCell draws an odd turn count with
+Each coil's geometry in the sizing file is what the worst-corner search chose through the own
+spiral model ("Own spiral model for the kit's coils"). The target inductance, Q and (for
+`inductor3`) coupling beside it are the model's values for that geometry, which the study's
+ideal-coil benches can simulate. The kit's inductor3 PCell draws an odd turn count with
 TopMetal2 width and space errors, so the sizing reader takes only even turns for L3,4 and L1,2.
 
 ## Layout
@@ -71,8 +72,10 @@ sizes, so larger capacitors push those nets down rather than run into them.
 M2 sits under the drain lead of L1,2, so its drain node stays short and adds little to C1. The
 three M1 instances stand in a row to its left inside one closed ring of ptap1 segments, 1 um wide
 and 1 um outside the PCells' own guard rings, with Metal1 drawn over the whole ring because the
-segments' own Metal1 leaves notches at the corners. The first M1 and M2 are strapped to the outer
-ring from the side and the other M1 instances from below. The source strips of each M1 are tied to
+segments' own Metal1 leaves notches at the corners. Each M1 is strapped to the outer ring from below
+and M2 from its left, on Metal2 with Via1 at both ends. A Metal1 strap would make a PCell ring
+part of the outer ring's polygon, and the kit's LVS deck can then split that polygon with the
+PCell ring's hole filled in, which shorts the transistor's gate and drain to VSS. The source strips of each M1 are tied to
 its PCell guard ring, one Metal3 bar joins every M1 drain to M2's source, and each M1 gate drops on
 Metal2 to the gate net. The long nets run on the upper metals: the gate net (G1) on Metal5 from CB,
 the feedback node between RF and CF (NRF) on Metal4, the output coil's tap to LL on TopMetal2, and
@@ -90,6 +93,6 @@ the cell; signoff uses the kit's KLayout deck for LVS because the cell holds coi
 `tests/faults/cascode_gate_open.patch` removes the gate connection of M2 from the layout code and
 must make lvs fail, which the same run checks.
 
-The cell has been simulated only on the ideal-coil study benches ("Sizing study of lna_core" and
-"Study benches for two design-review cases"). The spec rows, the extraction with the own coil
-model and signoff's benches are open items in `signoff/pending`.
+The cell has been simulated on its schematic with the own coil model, on the rf and ip3 benches
+("Benches of lna_core") and in the worst-corner search. The spec rows on an extracted netlist
+are open items in `signoff/pending`.
