@@ -249,6 +249,34 @@ width with the reference's resistor following it, add the output make-up coil fo
 halves, and take coupling, loss and self-resonance from the spiral model instead of
 bounds.
 
+## Second attempt: the worst-corner search
+
+`hespeak size` searched the paper order and the input autotransformer with real coil geometry
+through the own spiral model, the supply lead and the coil temperature coefficient, judging every
+candidate at its worst locked corner ("Sizing run of lna_core"). Its first full run (seed
+20261224, 1,320 evaluations, 0.52 core-hours) is the committed sizing. It misses S11 by 3.4 dB
+(-6.62 dB at fast_cold), NF by 1.36 dB (5.86 dB at slow_hot) and S21 by 2.8 dB (7.22 dB at
+fast_cold), with the current, K, mu and headroom held. A second, larger run (seed 20261225,
+2,000 optuna and 1,600 NSGA-II evaluations) found a candidate of least normalised margin -0.267
+but chose a front member of -0.360, below the first run's -0.338, so the first run's sizing
+stands. Its report is not committed. The paper order came out about twice as far short as the
+autotransformer in both runs.
+
+What limits the rows now, against the first attempt:
+
+- The own coil model gives the kit's coils a Q of about 5 to 13 at 5 GHz, against the 10 to 12
+  the study assumed, because of the one-face skin-effect formula and the TopVia2 arrays at
+  1.1 ohm a cut. Every coil in the input path adds its loss to the noise, so NF binds at the hot
+  corners, where the coil metal is 23 % more resistive.
+- The three M1 instances carry about 15 ohm of gate resistance (45 ohm each at rfmode=1), which
+  in the noise-sizing fixture alone contributes F - 1 of about 1.0 at a gate-side source of 15 ohm.
+- The match and the gain still trade through the feedback resistor, and the search leaves S11
+  binding at fast_cold with NF and S21 close behind.
+
+The next attempt can search the bias current and the two-part decoupling bank, add the gate-on-tap
+arrangement and the output make-up coil, use more M1 instances for a lower gate resistance, and
+study the coils' substrate-etching option once its substrate is modelled.
+
 ## Reproducing the figures
 
 | Command | Prints | Run time on eight cores |

@@ -136,70 +136,70 @@ Coils of design/lna_sizing.toml, at 27 C unless a temperature is given.
 
 ### pad coil (lpad, inductor2)
 
-w = 12 um, s = 2.1 um, d = 282.12 um, 1 turns, outer diameter 306.1 um. Target 0.744 nH; the model gives 0.744 nH at low frequency (leads 17.6 pH) and resonates at 78.2 GHz with LB on ground.
+w = 2.93 um, s = 2.1 um, d = 54.64 um, 2 turns, outer diameter 70.6 um. Target 0.5087 nH; the model gives 0.509 nH at low frequency (leads 20.9 pH) and resonates at 121.0 GHz with LB on ground.
 
-DC resistance 0.96 ohm: TopMetal2 0.96, TopMetal1 0.00, TopVia2 0.00. Oxide capacitance 117.4 fF, interwinding 0.0 fF.
+DC resistance 6.44 ohm: TopMetal2 1.51, TopMetal1 0.53, TopVia2 4.40. Oxide capacitance 21.9 fF, interwinding 3.2 fF.
 
 | f (GHz) | L (nH) | R (ohm) | Q | paper's measured Q |
 |---|---|---|---|---|
-| 3 | 0.765 | 1.71 | 8.43 | none |
-| 4 | 0.756 | 2.13 | 8.91 | none |
-| 5 | 0.747 | 2.55 | 9.21 | none |
-| 6 | 0.740 | 2.93 | 9.51 | none |
-| 7 | 0.733 | 3.28 | 9.85 | none |
-| 8 | 0.729 | 3.58 | 10.24 | none |
+| 3 | 0.547 | 7.82 | 1.32 | none |
+| 4 | 0.528 | 8.59 | 1.54 | none |
+| 5 | 0.509 | 9.34 | 1.71 | none |
+| 6 | 0.493 | 10.02 | 1.86 | none |
+| 7 | 0.479 | 10.61 | 1.99 | none |
+| 8 | 0.467 | 11.11 | 2.11 | none |
 
-Q at 5 GHz: 9.89 at -40 C, 9.21 at 27 C, 8.89 at 85 C.
+Q at 5 GHz: 1.96 at -40 C, 1.71 at 27 C, 1.56 at 85 C.
 
 ### L3,4 (l34, inductor3)
 
-w = 5 um, s = 2.1 um, d = 111.22 um, 6 turns, outer diameter 192.2 um. Target 7.9999 nH; the model gives 8.000 nH at low frequency (leads 70.7 pH) and resonates at 8.0 GHz with LB on ground.
+w = 6.77 um, s = 2.1 um, d = 265.66 um, 4 turns, outer diameter 332.4 um. Target 9.7483 nH; the model gives 9.748 nH at low frequency (leads 59.4 pH) and resonates at 6.3 GHz with LB on ground.
 
-DC resistance 10.57 ohm: TopMetal2 6.41, TopMetal1 0.87, TopVia2 3.30. Oxide capacitance 113.8 fF, interwinding 45.9 fF. Halves coupled with k = 0.811 (filament sum 0.826), against the sizing's target of 0.75.
+DC resistance 7.82 ohm: TopMetal2 6.31, TopMetal1 0.53, TopVia2 0.98. Oxide capacitance 198.1 fF, interwinding 57.6 fF. Halves coupled with k = 0.794 (filament sum 0.801), against the sizing's target of 0.7937.
 
 | f (GHz) | L (nH) | R (ohm) | Q | paper's measured Q |
 |---|---|---|---|---|
-| 3 | 9.491 | 24.03 | 7.44 | 11.5 to 13.9 |
-| 4 | 10.769 | 39.26 | 6.89 | 11.5 to 13.9 |
-| 5 | 13.061 | 71.53 | 5.74 | 11.5 to 13.9 |
-| 6 | 17.652 | 159.79 | 4.16 | 11.5 to 13.9 |
-| 7 | 29.046 | 570.44 | 2.24 | 11.5 to 13.9 |
-| 8 | -1.613 | 3926.29 | -0.02 | 11.5 to 13.9 |
+| 3 | 12.761 | 29.20 | 8.24 | 11.5 to 13.9 |
+| 4 | 16.250 | 66.01 | 6.19 | 11.5 to 13.9 |
+| 5 | 24.816 | 212.18 | 3.67 | 11.5 to 13.9 |
+| 6 | 46.217 | 1908.74 | 0.91 | 11.5 to 13.9 |
+| 7 | -34.885 | 753.63 | -2.04 | 11.5 to 13.9 |
+| 8 | -15.726 | 153.74 | -5.14 | 11.5 to 13.9 |
 
-Q at 5 GHz: 6.36 at -40 C, 5.74 at 27 C, 5.38 at 85 C.
+Q at 5 GHz: 3.97 at -40 C, 3.67 at 27 C, 3.51 at 85 C.
 
 ### L1,2 (l12, inductor3)
 
-w = 12 um, s = 2.1 um, d = 225.23 um, 2 turns, outer diameter 277.4 um. Target 2.1131 nH; the model gives 2.113 nH at low frequency (leads 36.2 pH) and resonates at 22.5 GHz with LB on ground.
+w = 5.08 um, s = 2.1 um, d = 128.56 um, 4 turns, outer diameter 181.8 um. Target 4.4176 nH; the model gives 4.418 nH at low frequency (leads 54.4 pH) and resonates at 13.7 GHz with LB on ground.
 
-DC resistance 1.83 ohm: TopMetal2 1.49, TopMetal1 0.22, TopVia2 0.12. Oxide capacitance 144.0 fF, interwinding 19.2 fF. Halves coupled with k = 0.585 (filament sum 0.609), against the sizing's target of 0.3709.
+DC resistance 7.12 ohm: TopMetal2 4.32, TopMetal1 0.61, TopVia2 2.20. Oxide capacitance 89.9 fF, interwinding 28.5 fF. Halves coupled with k = 0.761 (filament sum 0.774), against the sizing's target of 0.7612.
 
 | f (GHz) | L (nH) | R (ohm) | Q | paper's measured Q |
 |---|---|---|---|---|
-| 3 | 2.187 | 3.32 | 12.41 | 8.8 to 10.7 |
-| 4 | 2.202 | 4.27 | 12.97 | 8.8 to 10.7 |
-| 5 | 2.226 | 5.32 | 13.15 | 8.8 to 10.7 |
-| 6 | 2.263 | 6.46 | 13.21 | 8.8 to 10.7 |
-| 7 | 2.314 | 7.71 | 13.20 | 8.8 to 10.7 |
-| 8 | 2.380 | 9.12 | 13.12 | 8.8 to 10.7 |
+| 3 | 4.750 | 12.31 | 7.28 | 8.8 to 10.7 |
+| 4 | 4.895 | 16.11 | 7.64 | 8.8 to 10.7 |
+| 5 | 5.113 | 21.07 | 7.62 | 8.8 to 10.7 |
+| 6 | 5.430 | 27.64 | 7.40 | 8.8 to 10.7 |
+| 7 | 5.882 | 36.82 | 7.03 | 8.8 to 10.7 |
+| 8 | 6.531 | 50.57 | 6.49 | 8.8 to 10.7 |
 
-Q at 5 GHz: 14.29 at -40 C, 13.15 at 27 C, 12.56 at 85 C.
+Q at 5 GHz: 8.46 at -40 C, 7.62 at 27 C, 7.15 at 85 C.
 
 ### LL (ll, inductor2)
 
-w = 10 um, s = 2.1 um, d = 152.72 um, 4 turns, outer diameter 245.3 um. Target 5 nH; the model gives 5.000 nH at low frequency (leads 69.0 pH) and resonates at 9.8 GHz with LB on ground.
+w = 7.99 um, s = 2.1 um, d = 269.93 um, 3 turns, outer diameter 326.3 um. Target 5.7317 nH; the model gives 5.732 nH at low frequency (leads 51.5 pH) and resonates at 9.7 GHz with LB on ground.
 
-DC resistance 3.59 ohm: TopMetal2 2.78, TopMetal1 0.46, TopVia2 0.35. Oxide capacitance 163.5 fF, interwinding 45.5 fF.
+DC resistance 4.79 ohm: TopMetal2 3.99, TopMetal1 0.38, TopVia2 0.41. Oxide capacitance 178.3 fF, interwinding 39.0 fF.
 
 | f (GHz) | L (nH) | R (ohm) | Q | paper's measured Q |
 |---|---|---|---|---|
-| 3 | 5.601 | 8.83 | 11.96 | 8 to 11.8 |
-| 4 | 6.056 | 13.77 | 11.05 | 8 to 11.8 |
-| 5 | 6.779 | 22.13 | 9.62 | 8 to 11.8 |
-| 6 | 7.957 | 37.78 | 7.94 | 8 to 11.8 |
-| 7 | 10.028 | 72.72 | 6.07 | 8 to 11.8 |
-| 8 | 14.260 | 178.33 | 4.02 | 8 to 11.8 |
+| 3 | 6.449 | 12.16 | 9.99 | 8 to 11.8 |
+| 4 | 6.976 | 19.18 | 9.14 | 8 to 11.8 |
+| 5 | 7.816 | 31.12 | 7.89 | 8 to 11.8 |
+| 6 | 9.190 | 53.76 | 6.44 | 8 to 11.8 |
+| 7 | 11.610 | 105.12 | 4.86 | 8 to 11.8 |
+| 8 | 16.496 | 263.96 | 3.14 | 8 to 11.8 |
 
-Q at 5 GHz: 10.35 at -40 C, 9.62 at 27 C, 9.23 at 85 C.
+Q at 5 GHz: 8.46 at -40 C, 7.89 at 27 C, 7.58 at 85 C.
 
 <!-- end of spiral report -->
