@@ -22,6 +22,8 @@ from hespeak.measure import (  # noqa: E402
     rollett_k,
 )
 from hespeak.netlist import render  # noqa: E402
+from hespeak.optimise import Corner  # noqa: E402
+from hespeak.optimise import corners as locked_corners  # noqa: E402
 from hespeak.sim import Job, SimError, figures  # noqa: E402
 
 BUILD = ROOT / "build" / "study"
@@ -35,16 +37,6 @@ SP_POINTS = 400
 NOISE_POINTS = 25
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str
-    cap: str
-
-
 def _read_toml(path):
     try:
         return tomllib.loads(Path(path).read_text(encoding="utf-8"))
@@ -53,14 +45,10 @@ def _read_toml(path):
 
 
 def corners(with_crossings=False):
-    rows = list(_read_toml(LIMITS)["corner"])
+    found = locked_corners(LIMITS)
     if with_crossings:
-        rows += CROSSINGS
-    return {
-        row["name"]: Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]),
-                            row.get("res", "typ"), row.get("cap", "typ"))
-        for row in rows
-    }
+        found.update({row["name"]: Corner(**row) for row in CROSSINGS})
+    return found
 
 
 def limit(row, bound):
