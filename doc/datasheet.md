@@ -9,8 +9,9 @@ signed off: only a signoff run that ends in SIGNOFF PASS is, and the open items 
 `signoff/pending`.
 
 Run: `signoff sim signoff/lna.toml rf --schematic`.
+Run: `signoff sim signoff/lna.toml ip3 --schematic`.
 
-At commit 65f99a1 with uncommitted changes, with signoff 1.6c.
+At commit 95b059c, with signoff 1.6c.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -22,3 +23,4 @@ At commit 65f99a1 with uncommitted changes, with signoff 1.6c.
 | lowest Edwards-Sinsky mu from 0.1 to 20 GHz, unconditional stability | at least 1 | 1 |  | fast_cold | 1 | 1 | met on the schematic |
 | S21 ripple from 4 to 7.6 GHz | at most 2.1 | 1.7754 | dB | fast_cold | 1.3137 | 1.7754 | met on the schematic (stretch) |
 | \|S21\| BW_GHz / ((F - 1) P_mW), linear peak S21, -3 dB band, F at the worst in-band NF | at least 4 | 1.9149 |  | hot_lowres | 1.9149 | 4.7267 | missed on the schematic (stretch) |
+| two-tone input IP3 at 6.5 GHz, 1 MHz spacing | at least -10 | -1.2848 | dBm | hot_lowres | -1.2848 | 7.7302 | met on the schematic |
