@@ -44,7 +44,9 @@ IIP3 = P_in + (P_fund - P_IM3)/2
 at the lower level, for each IM3 product against the tone beside it, and reports the stronger
 product's value. It refuses the run, so the row gets no number, when an IM3 product stands less
 than 10 dB above the numerical floor, when the two products differ by more than 1 dB, or when
-either product grows by less than 2.7 or more than 3.3 dB per dB between the two levels. The
+either product grows by less than 2.7 or more than 3.3 dB per dB between the two levels. It also refuses a
+transient that rejected more than 1 % of its time steps, because uneven steps moved the IIP3 by
+about 2 dB while the products still stood well clear of the floor. The
 post script also prints both products, their split, the floor, the slope and the ngspice run
 time (`ip3_run_s`), which CI prints for each corner.
 
