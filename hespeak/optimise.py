@@ -1,7 +1,6 @@
 """Worst-corner evaluation of lna_core sizings on the rf bench, for the optimiser."""
 
 import math
-import shutil
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -127,12 +126,6 @@ def evaluate(sizing, folder, corner_set=None, spec=None, workers=None):
     return results, worst, None
 
 
-def clear(folder):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-
-
 def shortfall(worst, limits):
     """Normalised shortfall of each binding row: positive where the row misses, by how much."""
     result = {}
@@ -157,10 +150,6 @@ def binding_limits(path=LIMITS):
     if not found:
         raise OptimiseError(f"{path}: no binding rf row")
     return found
-
-
-def is_finite(value):
-    return isinstance(value, float) and math.isfinite(value)
 
 
 # search
