@@ -8,7 +8,8 @@ from pathlib import Path
 from . import spiral
 from .sizing import (ARRANGEMENTS, CASCODE_W_MIN_UM, CMIM_MAX_PF, CMIM_PF_PER_UM2, CMIM_SIDE_MIN_UM,
                      COIL_GRID_UM, COIL_S_MIN_UM, COIL_W_MIN_UM, DECOUPLING_COUNT_MIN, LAYOUT_GRID_UM,
-                     MOS_FINGERS, RPPD_L_MIN_UM, coil_min_d_um, from_document)
+                     MOS_FINGERS, NOFILL_WIDTH_MAX_UM, RPPD_L_MIN_UM, coil_max_d_um, coil_min_d_um,
+                     from_document)
 
 ROOT = Path(__file__).resolve().parents[1]
 BOUNDS = ROOT / "design" / "lna_bounds.toml"
@@ -116,6 +117,10 @@ def _read(fail, name, table):
         for count in turns:
             if count < least or (COILS[name] == "inductor3" and count % 2):
                 raise fail(f"{name}.turns holds {count}, which {COILS[name]} cannot draw here")
+        most = max(turns)
+        if coil_max_d_um(w[1], COIL_S_MIN_UM, most) < coil_min_d_um(w[1], COIL_S_MIN_UM, most):
+            raise fail(f"{name}.w_um high {w[1]:g} with {most} turns draws an IND octagon over "
+                       f"{NOFILL_WIDTH_MAX_UM:g} um at its least d (GFil.i)")
         return {"w_um": w, "d_max_um": float(d_max), "turns": tuple(turns)}
     if name in MIMS:
         side = _pair(fail, f"{name}.side_um", table["side_um"])
@@ -191,7 +196,7 @@ def sizing_of(bounds, arrangement, values, frequency):
         w = _snap(values[f"{name}.w_um"], COIL_GRID_UM)
         turns = int(values[f"{name}.turns"])
         least = coil_min_d_um(w, COIL_S_MIN_UM, turns)
-        top = bounds.tables[name]["d_max_um"]
+        top = min(bounds.tables[name]["d_max_um"], coil_max_d_um(w, COIL_S_MIN_UM, turns))
         if least > top:
             raise BoundsError(f"{name}: {turns} turns of {w:g} um need d of {least:.2f} um, over {top:g} um")
         d = max(_snap(least + values[f"{name}.d_fraction"] * (top - least), COIL_GRID_UM), least)

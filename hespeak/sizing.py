@@ -3,7 +3,7 @@
 # KLayout's own Python imports this module too, so it stays on the standard library.
 import math
 import tomllib
-from dataclasses import MISSING, dataclass, fields
+from dataclasses import MISSING, dataclass, field, fields
 from pathlib import Path
 
 # transistors, sg13_lv_nmos
@@ -42,8 +42,18 @@ CMIM_MAX_PF = 8.0
 DECOUPLING_COUNT_MIN = 1
 
 # rounding as in the kit PCells
-_KIT_IGRID = 1.0 / COIL_GRID_UM
 _KIT_EPSILON = 0.001
+
+# The coil PCells draw IND, and LBE when etched, as one octagon 30 um wider than the
+# winding on every side. Their own GridFix works on the 5 nm layout grid.
+IND_MARGIN_UM = 30.0
+
+# kit rules on the IND and LBE octagons: GFil.i on the no-fill layers that follow IND, and the
+# LBE area as LBE.b2 and LBE.b1 are worded
+NOFILL_WIDTH_MAX_UM = 400.0
+LBE_AREA_MIN_UM2 = 30000.0
+LBE_AREA_MAX_UM2 = 250000.0
+_PCELL_GRID_UM = 0.005
 
 # Bounds are compared with this much slack so that a value typed at the bound
 # is not refused over float noise (0.9 / 6 and the like).
@@ -72,7 +82,8 @@ class MosArray:
 
 
 # A coil's target values are what the study benches simulate until the spiral model gives
-# them from the geometry; the netlist and the layout read only the geometry.
+# them from the geometry; the netlist and the layout read only the geometry and etched.
+# etched is keyword-only so that the tapped coil's target_k keeps its place.
 @dataclass(frozen=True)
 class Coil:
     w_um: float
@@ -81,6 +92,7 @@ class Coil:
     turns: int
     target_nh: float
     target_q: float
+    etched: bool = field(default=False, kw_only=True)
 
 
 @dataclass(frozen=True)
@@ -132,34 +144,66 @@ class Sizing:
 _ARRANGEMENT_TABLES = {"lpad", "cpad"}
 _OPTIONAL_TABLES = {"ctap", "cdrain"}
 
-_COIL_CELLS = {"l34": "inductor3", "l12": "inductor3", "ll": "inductor2", "lpad": "inductor2"}
+COIL_CELLS = {"l34": "inductor3", "l12": "inductor3", "ll": "inductor2", "lpad": "inductor2"}
 _COIL_TURNS_MIN = {"inductor2": INDUCTOR2_TURNS_MIN, "inductor3": INDUCTOR3_TURNS_MIN}
 
 
-def _grid_fix(value):
-    return int(math.floor(value * _KIT_IGRID + _KIT_EPSILON)) * COIL_GRID_UM
-
-
 # This is inductor_minD from the kit's ihp/utility_functions.py, GridFix included
-# (a floor with a small nudge, not a rounding). Keep its arithmetic as it is: the
-# PCell silently enlarges a smaller d to this value, and the layout would then no
-# longer match the netlist.
-def coil_min_d_um(w_um, s_um, turns):
+# (a floor on the 5 nm layout grid with a small nudge, not a rounding). Keep its arithmetic
+# as it is: the PCell silently enlarges a smaller d to this value, and the layout would then
+# no longer match the netlist.
+def pcell_min_d_um(w_um, s_um, turns):
+    """Least inner diameter that the PCell draws as given, on its 5 nm grid."""
     sqrt2 = math.sqrt(2)
+    fix = _pcell_fix
 
     if turns == 1:
-        return _grid_fix((s_um + w_um + w_um) * (1 + sqrt2) / 2 + COIL_GRID_UM * 2) * 2
+        return fix((s_um + w_um + w_um) * (1 + sqrt2) / 2 + COIL_GRID_UM * 2) * 2
     if turns == 2:
-        return _grid_fix(
-            (_grid_fix(w_um / sqrt2 + s_um / 2) + _grid_fix(s_um * 0.4143) + 0.02 + w_um)
-            * 2 * (1 + sqrt2) + 0.01
-        )
+        return fix((fix(w_um / sqrt2 + s_um / 2) + fix(s_um * 0.4143) + 0.02 + w_um) * 2 * (1 + sqrt2) + 0.01)
     if turns > 2:
-        return _grid_fix(
-            ((_grid_fix(w_um / sqrt2 + s_um / 2) + _grid_fix(s_um * 0.4143)) * 2 + 2 * s_um + 4 * w_um)
-            * (1 + sqrt2)
-        )
+        return fix(((fix(w_um / sqrt2 + s_um / 2) + fix(s_um * 0.4143)) * 2 + 2 * s_um + 4 * w_um) * (1 + sqrt2))
     return 0.0
+
+
+def coil_min_d_um(w_um, s_um, turns):
+    """Least inner diameter a sizing can give: the PCell's minimum, up to the 0.01 um coil grid."""
+    least = pcell_min_d_um(w_um, s_um, turns)
+    return round(math.ceil(least / COIL_GRID_UM - _KIT_EPSILON) * COIL_GRID_UM, 4)
+
+
+def _pcell_fix(value):
+    return math.floor(value / _PCELL_GRID_UM + _KIT_EPSILON) * _PCELL_GRID_UM
+
+
+# The PCell's own arithmetic (genLayout in ihp/inductors_code.py): w and d are halved,
+# snapped and doubled, and every turn adds 2 (s + w + 0.01) to the diameter. A d under
+# the kit minimum, which the PCell would enlarge, is taken as given.
+def ind_width_um(w_um, s_um, d_um, turns):
+    """Flat-to-flat width of a coil's IND octagon, which LBE repeats when etched."""
+    w = _pcell_fix(w_um / 2) * 2
+    s = _pcell_fix(s_um)
+    d = _pcell_fix(d_um / 2) * 2
+    for _ in range(turns):
+        d = d + 2 * (s + w + COIL_GRID_UM)
+    return d - 2 * s + 2 * IND_MARGIN_UM
+
+
+def coil_max_d_um(w_um, s_um, turns):
+    """Greatest inner diameter on the 0.01 um coil grid whose IND octagon meets GFil.i."""
+    d = ind_width_um(w_um, s_um, 0.0, turns)
+    d = math.floor((NOFILL_WIDTH_MAX_UM - d) / COIL_GRID_UM + _KIT_EPSILON) * COIL_GRID_UM
+    while d > 0 and ind_width_um(w_um, s_um, d, turns) > NOFILL_WIDTH_MAX_UM + _SLACK:
+        d -= COIL_GRID_UM
+    return round(d, 4)
+
+
+def lbe_area_um2(w_um, s_um, d_um, turns):
+    """Area of a coil's IND octagon, and so of its LBE when etched."""
+    width = ind_width_um(w_um, s_um, d_um, turns)
+    flat = _pcell_fix(width / (2 * (1 + math.sqrt(2)))) * 2
+    corner = (width - flat) / 2
+    return width * width - 2 * corner * corner
 
 
 def load(path):
@@ -247,9 +291,21 @@ def _read_table(name, table, kind, fail):
     for entry in entries:
         dotted = f"{name}.{entry.name}"
         if entry.name not in table:
+            if entry.default is not MISSING:
+                continue
             raise fail(f"{dotted} is missing")
-        values[entry.name] = _read_value(dotted, table[entry.name], entry.type is int, fail)
+        value = table[entry.name]
+        if entry.type is bool:
+            values[entry.name] = _read_flag(dotted, value, fail)
+        else:
+            values[entry.name] = _read_value(dotted, value, entry.type is int, fail)
     return kind(**values)
+
+
+def _read_flag(dotted, value, fail):
+    if not isinstance(value, bool):
+        raise fail(f"{dotted} = {_show(value)} is not true or false")
+    return value
 
 
 def _read_value(dotted, value, whole, fail):
@@ -288,7 +344,7 @@ def _check_bounds(sizing, fail):
     for name in ("m1", "m2"):
         _check_mos(name, getattr(sizing, name), fail)
 
-    for name, cell in _COIL_CELLS.items():
+    for name, cell in COIL_CELLS.items():
         coil = getattr(sizing, name)
         if coil is not None:
             _check_coil(name, cell, coil, fail)
@@ -368,6 +424,17 @@ def _check_coil(name, cell, coil, fail):
             f"{name}.d_um = {coil.d_um} is under {d_min:.2f} um, the {cell} minimum "
             f"for w {coil.w_um:g}, s {coil.s_um:g} and {coil.turns} turns"
         )
+
+    # The PCell's no-fill octagon is the IND outline, so GFil.i bounds every coil.
+    width = ind_width_um(coil.w_um, coil.s_um, coil.d_um, coil.turns)
+    if width > NOFILL_WIDTH_MAX_UM + _SLACK:
+        raise fail(f"{name} draws an IND octagon {width:.2f} um wide, over {NOFILL_WIDTH_MAX_UM:g} um (GFil.i)")
+    if coil.etched:
+        area = lbe_area_um2(coil.w_um, coil.s_um, coil.d_um, coil.turns)
+        if area < LBE_AREA_MIN_UM2:
+            raise fail(f"{name}.etched: its LBE octagon holds {area:.0f} um2, under {LBE_AREA_MIN_UM2:g} um2 (LBE.b2)")
+        if area > LBE_AREA_MAX_UM2:
+            raise fail(f"{name}.etched: its LBE octagon holds {area:.0f} um2, over {LBE_AREA_MAX_UM2:g} um2 (LBE.b1)")
 
 
 def _check_resistor(name, cell, resistor, w_min, l_min, fail):

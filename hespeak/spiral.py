@@ -5,11 +5,12 @@ metres throughout, as the kit's LVS and KLayout-PEX write them.
 """
 
 import math
+import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from .sizing import COIL_GRID_UM, COIL_S_MIN_UM, COIL_W_MIN_UM, coil_min_d_um
+from .sizing import COIL_GRID_UM, COIL_S_MIN_UM, COIL_W_MIN_UM, coil_min_d_um, pcell_min_d_um
 
 MU0 = 4e-7 * math.pi
 EPS0 = 8.8541878128e-12
@@ -48,13 +49,33 @@ CELLS = ("inductor2", "inductor3")
 # Coupling of inductor3's halves: a least-squares fit of fit_coupling() over its grid, in
 # 1, 1/n, fill, fill/n, ln fill and ln(fill)/n. Rerun python -m hespeak.spiral fit after a change
 # to the filament sum; tests/test_spiral.py refits and compares.
-COUPLING_FIT = (0.901652, -0.794706, 0.107564, -1.152961, -0.043998, -0.026395)
+COUPLING_FIT = (0.901591, -0.794849, 0.107617, -1.152222, -0.044023, -0.026415)
 COUPLING_FIT_TURNS = (2, 4, 6, 8)
 COUPLING_FIT_WIDTHS_UM = (2, 3, 5, 8, 12)
 COUPLING_FIT_DIAMETERS_UM = (40, 80, 150, 300)
 COUPLING_FIT_SPACES_UM = (2.1, 4.0)
 
+# Pin-to-pin inductance: a least-squares fit of filament_inductance() over its grid, as a factor on
+# Wheeler and the lead pair. Rerun python -m hespeak.spiral fit after a change to the drawn path.
+INDUCTANCE_FIT_ONE = (0.715795, -0.12588, -0.095729, -0.379192, 2.654111)
+INDUCTANCE_FIT = (0.711166, -0.536224, 0.512174, 1.303817, -0.097599, -0.12478, -0.193221, 0.136324)
+INDUCTANCE_FIT_TURNS_2 = (1, 2, 3, 4, 5, 6, 8)
+INDUCTANCE_FIT_TURNS_3 = (2, 4, 6, 8)
+INDUCTANCE_FIT_WIDTHS_UM = (2, 3, 5, 8, 12)
+INDUCTANCE_FIT_SPACES_UM = (2.1, 3.3, 4.0)
+INDUCTANCE_FIT_DIAMETERS_UM = (40, 80, 150, 300)
+
 SRF_SEARCH_MAX = 1e12
+
+# The SPICE form writes the lead-pass sum term by term, so it stops at this many turns.
+TURNS_MAX = 10
+
+# Substrate under the coil: the silicon, or LBE's cavity at either end of the bracket in
+# doc/spiral_model.md. The SPICE subcircuits take the same numbers as etched=.
+SILICON = 0
+ETCHED_OXIDE_KEPT = 1
+ETCHED_OXIDE_REMOVED = 2
+ETCH_CHOICES = (SILICON, ETCHED_OXIDE_KEPT, ETCHED_OXIDE_REMOVED)
 
 
 class SpiralError(ValueError):
@@ -63,13 +84,14 @@ class SpiralError(ValueError):
 
 @dataclass(frozen=True)
 class Geometry:
-    """One kit coil: w, s and d (the inner diameter) in metres and turns as nr_r."""
+    """One kit coil: w, s and d (the inner diameter) in metres, turns as nr_r, and what lies under it."""
 
     cell: str
     w: float
     s: float
     d: float
     turns: int
+    etched: int = SILICON
 
     def __post_init__(self):
         if self.cell not in CELLS:
@@ -82,7 +104,11 @@ class Geometry:
                 raise SpiralError(f"{self.cell} {name} = {value!r} m is not a coil length (give metres)")
         if isinstance(self.turns, bool) or not isinstance(self.turns, int):
             raise SpiralError(f"{self.cell} nr_r = {self.turns!r} is not a whole number of turns")
+        if self.etched not in ETCH_CHOICES or isinstance(self.etched, bool):
+            raise SpiralError(f"{self.cell} etched = {self.etched!r} is not one of {ETCH_CHOICES}")
         least = 1 if self.cell == "inductor2" else 2
+        if self.turns > TURNS_MAX:
+            raise SpiralError(f"{self.cell} nr_r = {self.turns} is over the model's {TURNS_MAX} turns")
         if self.turns < least:
             raise SpiralError(f"{self.cell} nr_r = {self.turns} is under the PCell's minimum of {least}")
         if self.cell == "inductor3" and self.turns % 2:
@@ -94,18 +120,18 @@ class Geometry:
             raise SpiralError(f"{self.cell} w = {w_um:.4g} um is under the PCell's minimum of {COIL_W_MIN_UM} um")
         if s_um < COIL_S_MIN_UM - slack:
             raise SpiralError(f"{self.cell} s = {s_um:.4g} um is under the PCell's minimum of {COIL_S_MIN_UM} um")
-        d_min = coil_min_d_um(w_um, s_um, self.turns)
+        d_min = pcell_min_d_um(w_um, s_um, self.turns)
         if d_um < d_min - slack:
             raise SpiralError(f"{self.cell} d = {d_um:.4g} um is under the PCell's minimum of {d_min:.2f} um "
                               f"for w = {w_um:g} um, s = {s_um:g} um and {self.turns} turns")
 
     @classmethod
-    def from_um(cls, cell, w_um, s_um, d_um, turns):
+    def from_um(cls, cell, w_um, s_um, d_um, turns, etched=SILICON):
         values = {"w": w_um, "s": s_um, "d": d_um}
         for name, value in values.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise SpiralError(f"{cell} {name} = {value!r} is not a length in um")
-        return cls(cell, w_um * 1e-6, s_um * 1e-6, d_um * 1e-6, turns)
+        return cls(cell, w_um * 1e-6, s_um * 1e-6, d_um * 1e-6, turns, etched)
 
     @property
     def outer(self):
@@ -266,6 +292,94 @@ def fit_coupling():
     return tuple(float(c) for c in coefficients), worst, len(targets)
 
 
+def _octagon_pieces(diameter, gap=0.0):
+    """Centre line of one turn in the rotation of winding_halves(), open at the bottom by +-gap."""
+    half, side = diameter / 2, diameter * math.tan(math.pi / 8)
+    points = [(gap, -half), (side / 2, -half), (half, -side / 2), (half, side / 2), (side / 2, half),
+              (-side / 2, half), (-half, side / 2), (-half, -side / 2), (-side / 2, -half), (-gap, -half)]
+    points = [np.array(point, dtype=float) for point in points]
+    return [(points[i], points[i + 1]) for i in range(len(points) - 1)]
+
+
+def drawn_path(geometry):
+    """Centre-line pieces from pin to pin and the thickness of each.
+
+    The outer turns are closed octagons. The inner turn is open between the two leads, which
+    run from the pins 30 um below the outer turn straight up to it.
+    """
+    pitch = lead_pitch(geometry) / 2
+    pieces = []
+    for turn in range(1, geometry.turns):
+        pieces += _octagon_pieces(geometry.centre_diameter(turn))
+    inner = geometry.centre_diameter(0) / 2
+    pieces += _octagon_pieces(2 * inner, pitch)
+    thickness = [TM2_THICK] * len(pieces)
+    pin = -geometry.outer / 2 - LEAD_BASE
+    pieces.append((np.array((pitch, pin)), np.array((pitch, -inner))))
+    pieces.append((np.array((-pitch, -inner)), np.array((-pitch, pin))))
+    thickness += [TM1_THICK if geometry.leads_on_tm1 else TM2_THICK] * 2
+    return pieces, thickness
+
+
+def filament_inductance(geometry):
+    """Inductance from pin to pin, summing the partial inductances of the drawn path."""
+    pieces, thickness = drawn_path(geometry)
+    starts = np.array([piece[0] for piece in pieces])
+    vectors = np.array([piece[1] - piece[0] for piece in pieces])
+    points = (starts[:, None, :] + _GAUSS_X[None, :, None] * vectors[:, None, :]).reshape(-1, 2)
+    gmd = 0.2235 * (geometry.w + TM2_THICK)
+    distance = np.sqrt(((points[:, None, :] - points[None, :, :]) ** 2).sum(-1) + gmd * gmd)
+    count = len(pieces)
+    weights = np.outer(np.tile(_GAUSS_W, count), np.tile(_GAUSS_W, count))
+    inverse = (weights / distance).reshape(count, len(_GAUSS_X), count, len(_GAUSS_X)).sum(axis=(1, 3))
+    mutual = MU0 / (4 * math.pi) * (vectors @ vectors.T) * inverse
+    lengths = np.linalg.norm(vectors, axis=1)
+    np.fill_diagonal(mutual, [bar_self(length, geometry.w, t) for length, t in zip(lengths, thickness)])
+    return float(mutual.sum())
+
+
+def _inductance_basis(geometry):
+    n, fill, lead = geometry.turns, geometry.fill, LEAD_BASE / geometry.average
+    if n == 1:
+        return [1, fill, math.log(fill), lead, lead * fill]
+    return [1, 1 / n, fill, fill / n, math.log(fill), math.log(fill) / n, lead, lead / n]
+
+
+def inductance(geometry):
+    """Pin-to-pin inductance at DC: Wheeler and the lead pair, scaled by the fit of the filament sum."""
+    fit = INDUCTANCE_FIT_ONE if geometry.turns == 1 else INDUCTANCE_FIT
+    ratio = sum(c * x for c, x in zip(fit, _inductance_basis(geometry)))
+    return (wheeler(geometry) + lead_inductance(geometry)) * ratio
+
+
+def inductance_fit_grid():
+    """Geometries of the inductance fit, both cells, with the one-turn coils apart."""
+    for cell, turns_list in (("inductor2", INDUCTANCE_FIT_TURNS_2), ("inductor3", INDUCTANCE_FIT_TURNS_3)):
+        for turns in turns_list:
+            for w_um in INDUCTANCE_FIT_WIDTHS_UM:
+                for s_um in INDUCTANCE_FIT_SPACES_UM:
+                    least = coil_min_d_um(w_um, s_um, turns)
+                    for d_um in sorted({max(least, d) for d in INDUCTANCE_FIT_DIAMETERS_UM} | {least}):
+                        yield Geometry.from_um(cell, w_um, s_um, d_um, turns)
+
+
+def fit_inductance():
+    """Least-squares coefficients of inductance() for one turn and for more, with the largest
+    relative error of each and the number of geometries."""
+    groups = {True: ([], []), False: ([], [])}
+    for geometry in inductance_fit_grid():
+        rows, targets = groups[geometry.turns == 1]
+        rows.append(_inductance_basis(geometry))
+        targets.append(filament_inductance(geometry) / (wheeler(geometry) + lead_inductance(geometry)))
+    results = []
+    for one in (True, False):
+        matrix, targets = np.array(groups[one][0]), np.array(groups[one][1])
+        coefficients, *_ = np.linalg.lstsq(matrix, targets, rcond=None)
+        worst = float(np.abs(matrix @ coefficients / targets - 1).max())
+        results.append((tuple(float(c) for c in coefficients), worst, len(targets)))
+    return results
+
+
 # resistance
 
 def via_count(geometry):
@@ -317,11 +431,12 @@ def winding_resistance(geometry):
 
 
 def skin_factor(sheet, thickness, frequency):
-    """R(f)/R(0) of a strip carrying its current on one face, as in the single-pi spiral model."""
+    """R(f)/R(0) of a strip carrying its current on both faces, each a skin depth deep."""
     if frequency <= 0:
         return 1.0
     depth = math.sqrt(sheet * thickness / (math.pi * frequency * MU0))
-    return thickness / (depth * (1 - math.exp(-thickness / depth)))
+    half = thickness / (2 * depth)
+    return half / (1 - math.exp(-half))
 
 
 def series_resistance(geometry, frequency):
@@ -352,56 +467,110 @@ def _ladder_impedance(r_a, r_b, l_b, omega):
 
 # capacitance
 
+def line_over_plane(width, thickness, height):
+    """Capacitance per length of a line over a plane with its fringe (Sakurai and Tamaru)."""
+    return EPS0 * EPS_OXIDE * (1.15 * width / height + 2.80 * (thickness / height) ** 0.222)
+
+
+def lead_oxide_capacitance(geometry):
+    """Both leads from the pins to the outer turn, on TopMetal1 or, for one turn, TopMetal2."""
+    if geometry.leads_on_tm1:
+        per_length = line_over_plane(geometry.w, TM1_THICK, TM1_HEIGHT)
+    else:
+        per_length = line_over_plane(geometry.w, TM2_THICK, TM2_HEIGHT)
+    return 2 * LEAD_BASE * per_length
+
+
 def oxide_capacitance(geometry):
-    """Winding band to the silicon surface, a line over a plane with its fringe."""
-    h, t = TM2_HEIGHT, TM2_THICK
-    per_length = EPS0 * EPS_OXIDE * (1.15 * geometry.band / h + 2.80 * (t / h) ** 0.222)
-    return per_length * OCTAGON * (geometry.d + geometry.band)
+    """Winding band as one line over the silicon surface, and the leads outside it."""
+    band = line_over_plane(geometry.band, TM2_THICK, TM2_HEIGHT) * OCTAGON * (geometry.d + geometry.band)
+    return band + lead_oxide_capacitance(geometry)
 
 
 def neighbour_capacitance_per_length(geometry):
-    """Side-by-side turns on TopMetal2, two lines over a plane."""
-    h, t = TM2_HEIGHT, TM2_THICK
-    return EPS0 * EPS_OXIDE * (0.03 * geometry.w / h + 0.83 * t / h - 0.07 * (t / h) ** 0.222) * (
-        geometry.s / h) ** -1.34
+    """Side-by-side turns on TopMetal2, two lines over a plane (Chern et al.)."""
+    w, s, t, h = geometry.w, geometry.s, TM2_THICK, TM2_HEIGHT
+    return EPS0 * EPS_OXIDE * (
+        1.144 * (t / s) * (h / (h + 2.059 * s)) ** 0.0944
+        + 0.7428 * (w / (w + 1.592 * s)) ** 1.144
+        + 1.158 * (w / (w + 1.874 * s)) ** 0.1612 * (h / (h + 0.9801 * s)) ** 1.179)
+
+
+def lead_pass_weights(geometry):
+    """Squared voltage between a lead and each turn it passes under, as fractions of the coil's.
+
+    A lead runs from the inner turn out under every other turn on its own side. Turn j from the
+    inside lies j + 1/2 half turns down the path on that side when j is even, and j + 1/2 half
+    turns from the far end when j is odd.
+    """
+    n = geometry.turns
+    weights = []
+    for turn in range(1, n):
+        position = (turn + 0.5) / (2 * n) if turn % 2 == 0 else 1 - (turn + 0.5) / (2 * n)
+        weights.append(position ** 2)
+    return weights
 
 
 def interwinding_capacitance(geometry):
-    """Turn-to-turn and underpass capacitance, lumped from LA to LB by their stored energy.
+    """Turn-to-turn, underpass and lead-pass capacitance, lumped from LA to LB by stored energy.
 
-    In the PCell's symmetric winding turns i and i + 1 sit (n - i - 1)/n of the coil's voltage
-    apart on either side, far more than the 1/n of a plain spiral.
+    In the PCell's symmetric winding turns i and i + 1 from the inside sit (n - i - 1)/n of the
+    coil's voltage apart, far more than the 1/n of a plain spiral, and so do the two paths
+    that cross between them.
     """
     n = geometry.turns
     per_length = neighbour_capacitance_per_length(geometry)
-    side = sum(per_length * OCTAGON * geometry.centre_diameter(i) * ((n - i - 1) / n) ** 2 for i in range(n - 1))
-    overlaps = (n - 1) + (2 * (n - 1) if geometry.leads_on_tm1 else 0)
+    pairs = [((n - i - 1) / n) ** 2 for i in range(n - 1)]
+    side = sum(per_length * OCTAGON * geometry.centre_diameter(i) * weight for i, weight in enumerate(pairs))
     gap = TM2_HEIGHT - (TM1_HEIGHT + TM1_THICK)
-    under = overlaps * geometry.w ** 2 * EPS0 * EPS_OXIDE / gap
-    return side + under
+    overlap = geometry.w ** 2 * EPS0 * EPS_OXIDE / gap
+    passes = 2 * sum(lead_pass_weights(geometry)) if geometry.leads_on_tm1 else 0.0
+    return side + overlap * (sum(pairs) + passes)
 
 
-def substrate(oxide):
-    """Resistance and capacitance of the silicon under one oxide capacitance, to the back side."""
-    area = oxide * TM2_HEIGHT / (EPS0 * EPS_OXIDE)
-    resistance = (EPI_THICK / EPI_SIEMENS_PER_M + BULK_THICK / BULK_SIEMENS_PER_M) / area
-    capacitance = EPS0 * EPS_SILICON * area / (EPI_THICK + BULK_THICK)
-    return resistance, capacitance
+def spreading(geometry):
+    """Resistance and capacitance of the silicon from under the winding to the grounded back side.
+
+    The winding's outer octagon is taken as a disc electrode on the bulk. Its spreading
+    resistance runs from rho/(4 a) on a thick wafer to rho T/(pi a^2) on a thin one, joined by
+    tanh(4 T/(pi a)); the same field sets the capacitance, so R C is the bulk's own eps/sigma.
+    """
+    radius = geometry.outer * math.sqrt(2 * (math.sqrt(2) - 1) / math.pi)
+    bulk = 1 / (BULK_SIEMENS_PER_M * 4 * radius) * math.tanh(4 * BULK_THICK / (math.pi * radius))
+    epi = EPI_THICK / (EPI_SIEMENS_PER_M * math.pi * radius * radius)
+    resistance = bulk + epi
+    return resistance, EPS0 * EPS_SILICON / BULK_SIEMENS_PER_M / bulk
+
+
+def substrate(geometry):
+    """Resistance and capacitance from the silicon node under the winding to SUB.
+
+    Under LBE the silicon is gone. At the kept end of the bracket the oxide ends on an
+    equipotential tied to SUB (a resistance of zero); at the removed end there is no oxide.
+    """
+    if geometry.etched == SILICON:
+        return spreading(geometry)
+    return 0.0, 0.0
+
+
+def shares(geometry):
+    """Fraction of the oxide at LA, LC and LB (inductor2 has no LC)."""
+    if geometry.cell == "inductor3":
+        return 0.25, 0.5, 0.25
+    return 0.5, 0.0, 0.5
 
 
 def oxide_shares(geometry):
-    """Oxide capacitance at LA, LC and LB (inductor2 has no LC)."""
-    total = oxide_capacitance(geometry)
-    if geometry.cell == "inductor3":
-        return total / 4, total / 2, total / 4
-    return total / 2, 0.0, total / 2
+    """Oxide capacitance at LA, LC and LB."""
+    total = 0.0 if geometry.etched == ETCHED_OXIDE_REMOVED else oxide_capacitance(geometry)
+    return tuple(total * share for share in shares(geometry))
 
 
 # elements
 
 @dataclass(frozen=True)
 class Elements:
-    inductance: float        # LA to LB at LADDER_F1, leads included
+    inductance: float        # LA to LB at DC, leads included
     half: float              # each main inductor of inductor3; the single one of inductor2
     k: float
     r_a: float
@@ -409,41 +578,32 @@ class Elements:
     l_b: float
     cs: float
     oxide: tuple
-    substrate: tuple
+    substrate: tuple         # silicon node to SUB, resistance and capacitance
 
 
 def elements(geometry):
-    inductance = wheeler(geometry) + lead_inductance(geometry)
+    total = inductance(geometry)
     r_a, r_b, l_b = ladder(geometry)
-    omega = 2 * math.pi * LADDER_F1
-    internal = _ladder_impedance(0.0, r_b, l_b, omega).imag / omega
     if geometry.cell == "inductor3":
         k = coupling(geometry)
         if not 0 < k < 1:
             raise SpiralError(f"{geometry}: coupling fit gives k = {k:.3f}, outside the fit's range")
-        main = (inductance - internal) / (2 * (1 + k))
+        main = (total - l_b) / (2 * (1 + k))
     else:
         k = 0.0
-        main = inductance - internal
+        main = total - l_b
     if main <= 0:
         raise SpiralError(f"{geometry}: the skin-effect ladder leaves no main inductance")
-    oxide = oxide_shares(geometry)
-    return Elements(inductance, main, k, r_a, r_b, l_b, interwinding_capacitance(geometry), oxide,
-                    tuple(substrate(c) if c > 0 else (math.inf, 0.0) for c in oxide))
-
-
-def _shunt(oxide, resistance, capacitance, omega):
-    if oxide == 0:
-        return 0
-    silicon = 1 / resistance + 1j * omega * capacitance
-    return 1 / (1 / (1j * omega * oxide) + 1 / silicon)
+    return Elements(total, main, k, r_a, r_b, l_b, interwinding_capacitance(geometry), oxide_shares(geometry),
+                    substrate(geometry))
 
 
 def impedance(geometry, frequency, temperature=TNOM, drive="LA", ground="LB"):
     """Impedance into one terminal with another and SUB on ground and the third open."""
-    nodes = ["LA", "LC", "LB"] if geometry.cell == "inductor3" else ["LA", "LB"]
-    if drive not in nodes or ground not in nodes or drive == ground:
+    terminals = ["LA", "LC", "LB"] if geometry.cell == "inductor3" else ["LA", "LB"]
+    if drive not in terminals or ground not in terminals or drive == ground:
         raise SpiralError(f"{geometry.cell} has no terminal pair {drive}, {ground}")
+    nodes = terminals + ["silicon"]
     parts = elements(geometry)
     omega = 2 * math.pi * frequency
     heat = 1 + TC_METAL * (temperature - TNOM)
@@ -461,7 +621,7 @@ def impedance(geometry, frequency, temperature=TNOM, drive="LA", ground="LB"):
         own = _ladder_impedance(parts.r_a * heat, parts.r_b * heat, parts.l_b, omega) / 2 + 1j * omega * parts.half
         mutual = 1j * omega * parts.k * parts.half
         branch = np.linalg.inv(np.array([[own, mutual], [mutual, own]]))
-        incidence = np.zeros((3, 2))
+        incidence = np.zeros((len(nodes), 2))
         incidence[index["LA"], 0], incidence[index["LC"], 0] = 1, -1
         incidence[index["LC"], 1], incidence[index["LB"], 1] = 1, -1
         admittance += incidence @ branch @ incidence.T
@@ -469,9 +629,17 @@ def impedance(geometry, frequency, temperature=TNOM, drive="LA", ground="LB"):
         series = _ladder_impedance(parts.r_a * heat, parts.r_b * heat, parts.l_b, omega) + 1j * omega * parts.half
         stamp("LA", "LB", 1 / series)
     stamp("LA", "LB", 1j * omega * parts.cs)
-    for name, oxide, (resistance, capacitance) in zip(("LA", "LC", "LB"), parts.oxide, parts.substrate):
+    resistance, capacitance = parts.substrate
+    for name, oxide in zip(("LA", "LC", "LB"), parts.oxide):
         if name in index:
-            admittance[index[name], index[name]] += _shunt(oxide, resistance, capacitance, omega)
+            if resistance > 0:
+                stamp(name, "silicon", 1j * omega * oxide)
+            else:
+                admittance[index[name], index[name]] += 1j * omega * oxide
+    if resistance > 0:
+        admittance[index["silicon"], index["silicon"]] += 1 / resistance + 1j * omega * capacitance
+    else:
+        admittance[index["silicon"], index["silicon"]] += 1.0
 
     keep = [i for name, i in index.items() if name != ground]
     reduced = admittance[np.ix_(keep, keep)]
@@ -576,3 +744,19 @@ def choose(cell, target, frequency, srf_min, widths_um=CHOOSER_WIDTHS_UM, s_um=C
 def choose_coils(requests, frequency, srf_min):
     """A choice for each (name, cell, target) request, by name."""
     return {name: choose(cell, target, frequency, srf_min) for name, cell, target in requests}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv != ["fit"]:
+        print("usage: python -m hespeak.spiral fit", file=sys.stderr)
+        return 2
+    coefficients, worst, count = fit_coupling()
+    print(f"COUPLING_FIT = {tuple(round(c, 6) for c in coefficients)}  # {count} geometries, worst {worst:.4f} in k")
+    for name, (coefficients, worst, count) in zip(("INDUCTANCE_FIT_ONE", "INDUCTANCE_FIT"), fit_inductance()):
+        print(f"{name} = {tuple(round(c, 6) for c in coefficients)}  # {count} geometries, worst {worst:.2%}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -20,18 +20,38 @@ FREQUENCIES_GHZ = (3, 4, 5, 6, 7, 8)
 TEMPERATURES = (-40.0, 27.0, 85.0)
 
 
-def geometry_of(cell, coil):
-    return sp.Geometry.from_um(cell, coil.w_um, coil.s_um, coil.d_um, coil.turns)
+def geometry_of(cell, coil, etched=None):
+    """The coil as the sizing draws it; etched coils at the kept-oxide end unless told otherwise."""
+    if etched is None:
+        etched = sp.ETCHED_OXIDE_KEPT if getattr(coil, "etched", False) else sp.SILICON
+    return sp.Geometry.from_um(cell, coil.w_um, coil.s_um, coil.d_um, coil.turns, etched)
+
+
+def resonance(geometry):
+    try:
+        return f"{sp.self_resonance(geometry) / 1e9:.1f} GHz"
+    except sp.SpiralError:
+        return f"none below {sp.SRF_SEARCH_MAX / 1e9:g} GHz"
+
+
+def etched_line(cell, coil):
+    """Both ends of the etched-substrate bracket, which rest on the model's equations alone."""
+    ends = [geometry_of(cell, coil, end) for end in (sp.ETCHED_OXIDE_KEPT, sp.ETCHED_OXIDE_REMOVED)]
+    q = [sp.figures(end, 5e9).q for end in ends]
+    srf = [resonance(end) for end in ends]
+    state = "It is drawn over LBE." if getattr(coil, "etched", False) else "Over LBE it would give"
+    if getattr(coil, "etched", False):
+        state += " At the two ends of the bracket it gives"
+    return (f"{state} Q {q[0]:.2f} (oxide kept) to {q[1]:.2f} (oxide removed) at 5 GHz and a self-resonance "
+            f"of {srf[0]} to {srf[1]}. These etched figures rest on the etched-substrate equations alone.")
 
 
 def coil_section(name, cell, label, coil):
     geometry = geometry_of(cell, coil)
     parts = sp.elements(geometry)
     resistance = sp.resistance_parts(geometry)
-    try:
-        srf = f"{sp.self_resonance(geometry) / 1e9:.1f} GHz"
-    except sp.SpiralError:
-        srf = f"none below {sp.SRF_SEARCH_MAX / 1e9:g} GHz"
+    srf = resonance(geometry)
+    silicon_r, silicon_c = sp.spreading(geometry)
     paper = PAPER_Q.get(name)
     lines = [
         f"### {label} ({name}, {cell})",
@@ -43,7 +63,8 @@ def coil_section(name, cell, label, coil):
         "",
         f"DC resistance {sum(resistance.values()):.2f} ohm: TopMetal2 {resistance['tm2']:.2f}, TopMetal1 "
         f"{resistance['tm1']:.2f}, TopVia2 {resistance['vias']:.2f}. Oxide capacitance "
-        f"{sum(parts.oxide) * 1e15:.1f} fF, interwinding {parts.cs * 1e15:.1f} fF.",
+        f"{sp.oxide_capacitance(geometry) * 1e15:.1f} fF, interwinding {parts.cs * 1e15:.1f} fF, silicon "
+        f"{silicon_r:.0f} ohm and {silicon_c * 1e15:.1f} fF to the back side.",
     ]
     if cell == "inductor3":
         k_sum = sp.filament_sum(geometry)[2]
@@ -55,7 +76,7 @@ def coil_section(name, cell, label, coil):
         compare = f"{paper[0]:g} to {paper[1]:g}" if paper else "none"
         lines.append(f"| {ghz} | {result.inductance * 1e9:.3f} | {result.resistance:.2f} | {result.q:.2f} | {compare} |")
     cells = [f"{sp.figures(geometry, 5e9, temperature).q:.2f} at {temperature:g} C" for temperature in TEMPERATURES]
-    lines += ["", f"Q at 5 GHz: {', '.join(cells)}.", ""]
+    lines += ["", f"Q at 5 GHz: {', '.join(cells)}.", "", etched_line(cell, coil), ""]
     return lines
 
 

@@ -1,7 +1,7 @@
 import pytest
 
 from hespeak import bounds
-from hespeak.sizing import Sizing
+from hespeak.sizing import Sizing, ind_width_um
 
 TEXT = bounds.BOUNDS.read_text(encoding="utf-8")
 
@@ -33,6 +33,7 @@ def test_committed_bounds_read():
     ("[cdec]\ncount = [2, 6]", "[cdec]\ncount = [2.0, 6]", "cdec.count holds 2.0"),
     ('arrangements = ["paper order", "input autotransformer"]', 'arrangements = ["gate on nokit"]', "is not one of"),
     ("[cpad]\nside_um = [2.0, 30.0]\n", "", "table \\[cpad\\] is missing"),
+    ("[ll]\nw_um = [2.0, 11.9]", "[ll]\nw_um = [2.0, 11.95]", "ll.w_um high 11.95 with 6 turns draws an IND octagon over 400"),
 ])
 def test_garbled_or_past_a_kit_limit_is_refused(tmp_path, old, new, words):
     with pytest.raises(bounds.BoundsError, match=words):
@@ -54,3 +55,13 @@ def test_every_corner_of_the_box_gives_a_sizing(arrangement):
         sizing, _ = bounds.sizing_of(read, arrangement, values, 5e9)
         assert isinstance(sizing, Sizing)
         assert sizing.arrangement == arrangement
+
+
+def test_coil_diameter_stops_at_the_no_fill_limit():
+    read = bounds.load()
+    values = {variable.name: (variable.choices[-1] if variable.choices else variable.high)
+              for variable in bounds.variables(read, "paper order")}
+    sizing, _ = bounds.sizing_of(read, "paper order", values, 5e9)
+    for coil in (sizing.l34, sizing.l12, sizing.ll):
+        assert ind_width_um(coil.w_um, coil.s_um, coil.d_um, coil.turns) <= 400.0 + 1e-6
+        assert ind_width_um(coil.w_um, coil.s_um, coil.d_um + 0.01, coil.turns) > 400.0 + 1e-6

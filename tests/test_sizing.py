@@ -1,6 +1,7 @@
 import ast
 import dataclasses
 import json
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -19,6 +20,7 @@ from hespeak.sizing import (
     TappedCoil,
     coil_min_d_um,
     load,
+    pcell_min_d_um,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,6 +28,7 @@ COMMITTED = ROOT / "design" / "lna_sizing.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 GOOD = CASES / "sizing_good.toml"
 AUTOTRANSFORMER = CASES / "sizing_autotransformer.toml"
+ETCHED = CASES / "sizing_etched.toml"
 
 DROP = object()
 
@@ -348,6 +351,48 @@ def test_minimum_follows_the_turn_count(tmp_path):
     assert "l34.d_um" in refused(variant(tmp_path, {"l34.turns": 2, "l34.d_um": round(d_min - 0.01, 2)}))
 
 
+# substrate etching of the coils
+def test_coils_are_plain_unless_marked():
+    sizing = load(GOOD)
+
+    assert not any(coil.etched for coil in (sizing.l34, sizing.l12, sizing.ll))
+
+
+def test_etched_case_marks_the_input_coil():
+    sizing = load(ETCHED)
+
+    assert sizing.l34.etched is True
+    assert sizing.l12.etched is False and sizing.ll.etched is False
+    assert sizing.l34 == TappedCoil(5.0, 2.1, 90.0, 4, 2.9, 12.0, 0.5, etched=True)
+
+
+@pytest.mark.parametrize("name", ["l34", "l12", "ll"])
+@pytest.mark.parametrize("value", [True, False])
+def test_etched_is_read_on_every_coil(tmp_path, name, value):
+    # ll of the good case is too small to carry LBE, so it is drawn larger here
+    changes = {f"{name}.etched": value, **({"ll.d_um": 110.0} if name == "ll" else {})}
+    assert getattr(load(variant(tmp_path, changes)), name).etched is value
+
+
+def test_pad_coil_takes_etched(tmp_path):
+    changes = {"lpad.etched": True, "lpad.d_um": 130.0}
+    assert load(variant(tmp_path, changes, base=AUTOTRANSFORMER)).lpad.etched is True
+
+
+@pytest.mark.parametrize(
+    ("value", "shown"),
+    [(1, "1"), (0, "0"), ("yes", "'yes'"), ("true", "'true'"), (1.0, "1.0"), ([1], "an array")],
+)
+def test_etched_must_be_true_or_false(tmp_path, value, shown):
+    path = variant(tmp_path, {"ll.etched": value})
+
+    assert refused(path) == f"{path}: ll.etched = {shown} is not true or false"
+
+
+def test_etched_belongs_to_coils_only(tmp_path):
+    assert "unknown key cb.etched" in refused(variant(tmp_path, {"cb.etched": True}))
+
+
 # kit PCell minimum inner diameter
 def test_coil_min_d_inductor3_default():
     assert coil_min_d_um(2, 2.1, 2) == pytest.approx(25.84, abs=1e-9)
@@ -361,9 +406,40 @@ def test_coil_min_d_inductor2_default():
 
 
 def test_coil_min_d_beyond_two_turns():
-    assert coil_min_d_um(5.0, 2.1, 4) == pytest.approx(84.73, abs=1e-9)
-    assert coil_min_d_um(4.0, 2.1, 8) == pytest.approx(71.65, abs=1e-9)
+    assert coil_min_d_um(5.0, 2.1, 4) == pytest.approx(84.76, abs=1e-9)
+    assert coil_min_d_um(4.0, 2.1, 8) == pytest.approx(71.68, abs=1e-9)
     assert coil_min_d_um(4.0, 2.1, 3) == coil_min_d_um(4.0, 2.1, 8)
+
+
+# The kit's GridFix floors on its 5 nm grid, so the PCell's own minimum can fall between two
+# 0.01 um steps; the field-solver fixture's coils were drawn at exactly these values.
+@pytest.mark.parametrize("w, s, turns, least", [
+    (8.22, 3.29, 1, 47.67),
+    (6.10, 3.29, 5, 110.11),
+    (8.22, 3.74, 4, 141.975),
+    (4.0, 2.1, 8, 71.675),
+])
+def test_pcell_minimum_on_the_kit_grid(w, s, turns, least):
+    assert pcell_min_d_um(w, s, turns) == pytest.approx(least, abs=1e-9)
+    assert coil_min_d_um(w, s, turns) == pytest.approx(math.ceil(round(least * 100, 6)) / 100, abs=1e-9)
+
+
+# kit rules on the IND and LBE octagons
+def test_ind_octagon_past_the_no_fill_limit_is_refused(tmp_path):
+    at_limit = {"ll.w_um": 8.0, "ll.d_um": 283.54}
+    assert load(variant(tmp_path, at_limit)).ll.d_um == 283.54
+
+    message = refused(variant(tmp_path, {"ll.w_um": 8.0, "ll.d_um": 283.55}))
+    assert "ll draws an IND octagon 400.01 um wide, over 400 um (GFil.i)" in message
+
+
+def test_etched_coil_under_the_lbe_area_is_refused(tmp_path):
+    # ll of the good case is 3 um wide with three turns; 103.84 um is the least d for 30,000 um2
+    assert load(variant(tmp_path, {"ll.etched": True, "ll.d_um": 103.84})).ll.etched
+
+    message = refused(variant(tmp_path, {"ll.etched": True, "ll.d_um": 103.83}))
+    assert "ll.etched: its LBE octagon holds 29998 um2, under 30000 um2 (LBE.b2)" in message
+    assert load(variant(tmp_path, {"ll.d_um": 103.83})).ll.etched is False
 
 
 def test_coil_min_d_sits_on_the_grid():

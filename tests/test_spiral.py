@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import pytest
@@ -21,7 +22,8 @@ LNA_LIKE = [
 
 
 def name(geometry):
-    return f"{geometry.cell}_w{geometry.w * 1e6:g}_d{geometry.d * 1e6:g}_n{geometry.turns}"
+    etched = f"_etched{geometry.etched}" if geometry.etched else ""
+    return f"{geometry.cell}_w{geometry.w * 1e6:g}_d{geometry.d * 1e6:g}_n{geometry.turns}{etched}"
 
 
 def within(value, reference, tolerance):
@@ -90,6 +92,30 @@ def test_wheeler_and_current_sheet_agree(geometry):
     assert within(sp.wheeler(geometry), sp.current_sheet(geometry), 0.05)
 
 
+def test_inductance_fit_reproduces():
+    (one, worst_one, count_one), (more, worst_more, count_more) = sp.fit_inductance()
+    assert count_one > 50 and count_more > 400
+    assert worst_one < 0.07 and worst_more < 0.035
+    assert one == pytest.approx(sp.INDUCTANCE_FIT_ONE, abs=2e-6)
+    assert more == pytest.approx(sp.INDUCTANCE_FIT, abs=2e-6)
+
+
+@pytest.mark.parametrize("geometry", LNA_LIKE + [KIT_DEFAULTS["inductor3"][0]], ids=name)
+def test_inductance_fit_against_the_filament_sum(geometry):
+    assert within(sp.inductance(geometry), sp.filament_inductance(geometry), 0.07)
+
+
+def test_filament_sum_of_a_large_ring_against_the_loop_formula():
+    # a one-turn ring of 1 mm perimeter is nearly a circle; the leads add a two-wire tail
+    geometry = sp.Geometry.from_um("inductor2", 2, 2.1, 300, 1)
+    perimeter = sp.OCTAGON * (geometry.d + geometry.w)
+    radius, gmd = perimeter / (2 * math.pi), 0.2235 * (geometry.w + sp.TM2_THICK)
+    ring = sp.MU0 * radius * (math.log(8 * radius / gmd) - 2)
+    pitch = sp.lead_pitch(geometry)
+    tail = sp.MU0 / math.pi * sp.lead_length(geometry) * math.log(pitch / gmd)
+    assert within(sp.filament_inductance(geometry), ring + tail, 0.05)
+
+
 def test_filament_sum_agrees_with_wheeler_on_lna_coils():
     for geometry in LNA_LIKE:
         if geometry.cell != "inductor3":
@@ -100,10 +126,10 @@ def test_filament_sum_agrees_with_wheeler_on_lna_coils():
 
 def test_skin_factor_limits():
     assert sp.skin_factor(sp.TM2_SHEET, sp.TM2_THICK, 0.0) == 1.0
-    # the one-face strip formula starts at 1 + t/(2 depth), not flat
+    # the two-face formula starts at 1 + t/(4 depth), not flat
     assert sp.skin_factor(sp.TM2_SHEET, sp.TM2_THICK, 1e6) == pytest.approx(1.0, abs=0.02)
     depth = math.sqrt(sp.TM2_SHEET * sp.TM2_THICK / (math.pi * 1e12 * sp.MU0))
-    assert sp.skin_factor(sp.TM2_SHEET, sp.TM2_THICK, 1e12) == pytest.approx(sp.TM2_THICK / depth, rel=1e-6)
+    assert sp.skin_factor(sp.TM2_SHEET, sp.TM2_THICK, 1e12) == pytest.approx(sp.TM2_THICK / (2 * depth), rel=1e-6)
 
 
 def test_ladder_matches_the_strip_formula_at_its_two_frequencies():
@@ -113,6 +139,80 @@ def test_ladder_matches_the_strip_formula_at_its_two_frequencies():
             omega = 2 * math.pi * frequency
             rise = (r_b * 1j * omega * l_b / (r_b + 1j * omega * l_b)).real
             assert r_a + rise == pytest.approx(sp.series_resistance(geometry, frequency), rel=1e-9)
+
+
+# capacitance and the silicon
+
+def test_lead_pass_weights_in_closed_form():
+    two = sp.Geometry.from_um("inductor3", 5, 2.1, 100, 2)
+    three = sp.Geometry.from_um("inductor2", 5, 2.1, 100, 3)
+    assert sp.lead_pass_weights(two) == pytest.approx([(1 - 1.5 / 4) ** 2])
+    assert sp.lead_pass_weights(three) == pytest.approx([(1 - 1.5 / 6) ** 2, (2.5 / 6) ** 2])
+
+
+def test_neighbour_coupling_lies_above_the_side_walls_alone():
+    for s_um in (2.1, 3.3, 8.0):
+        geometry = sp.Geometry.from_um("inductor2", 6, s_um, 200, 3)
+        walls = sp.EPS0 * sp.EPS_OXIDE * sp.TM2_THICK / geometry.s
+        assert walls < sp.neighbour_capacitance_per_length(geometry) < walls + 3 * sp.EPS0 * sp.EPS_OXIDE
+
+
+@pytest.mark.parametrize("thick, limit", [
+    (1e-6, "thin"),
+    (50e-3, "thick"),
+])
+def test_spreading_reaches_its_two_limits(monkeypatch, thick, limit):
+    monkeypatch.setattr(sp, "BULK_THICK", thick)
+    monkeypatch.setattr(sp, "EPI_THICK", 1e-12)
+    geometry = sp.Geometry.from_um("inductor2", 8, 2.1, 150, 3)
+    radius = geometry.outer * math.sqrt(2 * (math.sqrt(2) - 1) / math.pi)
+    rho = 1 / sp.BULK_SIEMENS_PER_M
+    expected = rho * thick / (math.pi * radius ** 2) if limit == "thin" else rho / (4 * radius)
+    resistance, capacitance = sp.spreading(geometry)
+    assert resistance == pytest.approx(expected, rel=0.01)
+    assert resistance * capacitance == pytest.approx(sp.EPS0 * sp.EPS_SILICON * rho, rel=0.01)
+
+
+# substrate etching, both ends of the bracket in closed form
+
+ETCH_CASE = sp.Geometry.from_um("inductor2", 8, 2.1, 150, 3)
+
+
+def series_branch(geometry, omega):
+    parts = sp.elements(geometry)
+    return sp._ladder_impedance(parts.r_a, parts.r_b, parts.l_b, omega) + 1j * omega * parts.half
+
+
+@pytest.mark.parametrize("etched", [sp.ETCHED_OXIDE_KEPT, sp.ETCHED_OXIDE_REMOVED])
+def test_etched_ends_in_closed_form(etched):
+    geometry = dataclasses.replace(ETCH_CASE, etched=etched)
+    parts = sp.elements(geometry)
+    omega = 2 * math.pi * 5e9
+    shunt = parts.cs + (parts.oxide[0] if etched == sp.ETCHED_OXIDE_KEPT else 0.0)
+    expected = 1 / (1 / series_branch(geometry, omega) + 1j * omega * shunt)
+    assert sp.impedance(geometry, 5e9) == pytest.approx(expected, rel=1e-9)
+    assert parts.oxide[0] == pytest.approx(
+        sp.oxide_capacitance(geometry) / 2 if etched == sp.ETCHED_OXIDE_KEPT else 0.0)
+
+
+def test_etching_takes_the_substrate_loss_and_brackets_the_resonance():
+    plain = ETCH_CASE
+    kept = dataclasses.replace(plain, etched=sp.ETCHED_OXIDE_KEPT)
+    removed = dataclasses.replace(plain, etched=sp.ETCHED_OXIDE_REMOVED)
+    assert sp.figures(kept, 2e9).q > sp.figures(plain, 2e9).q
+    assert sp.self_resonance(kept) < sp.self_resonance(removed)
+    assert sp.self_resonance(plain) < sp.self_resonance(removed)
+
+
+@pytest.mark.parametrize("etched", [-1, 3, True, "1"])
+def test_etch_choice_outside_the_bracket_is_refused(etched):
+    with pytest.raises(sp.SpiralError, match="etched"):
+        sp.Geometry.from_um("inductor2", 8, 2.1, 150, 3, etched)
+
+
+def test_turns_past_the_model_are_refused():
+    with pytest.raises(sp.SpiralError, match="over the model's 10 turns"):
+        sp.Geometry.from_um("inductor2", 2, 2.1, 200, 11)
 
 
 # coupling of inductor3's halves
@@ -202,7 +302,7 @@ def test_q_falls_with_temperature():
 
 # the chooser
 
-REQUESTS = [("input", "inductor3", 8e-9), ("output", "inductor3", 2.1e-9)]
+REQUESTS = [("input", "inductor3", 4e-9), ("output", "inductor3", 2.1e-9)]
 
 
 def test_chooser_returns_each_target_in_both_orders():
@@ -223,6 +323,7 @@ def test_chooser_geometry_is_on_the_pcell_grid():
 
 @pytest.mark.parametrize("cell, target, words", [
     ("inductor3", 200e-9, "no inductor3 reaches"),
+    ("inductor3", 8e-9, "no inductor3 reaches 8.000 nH with a self-resonance above 7.92 GHz"),
     ("inductor3", -1e-9, "not a positive"),
     ("inductor3", "8n", "not a positive"),
     ("inductor5", 1e-9, "not a kit coil"),
@@ -238,10 +339,14 @@ def test_models_file_is_current():
     assert bench.MODELS.read_text(encoding="utf-8") == spiral_spice.library()
 
 
-@pytest.mark.parametrize("geometry", LNA_LIKE + [KIT_DEFAULTS["inductor3"][0]], ids=name)
+ETCHED = [dataclasses.replace(LNA_LIKE[0], etched=sp.ETCHED_OXIDE_KEPT),
+          dataclasses.replace(LNA_LIKE[2], etched=sp.ETCHED_OXIDE_REMOVED)]
+
+
+@pytest.mark.parametrize("geometry", LNA_LIKE + [KIT_DEFAULTS["inductor3"][0]] + ETCHED, ids=name)
 @pytest.mark.parametrize("temperature", [-40.0, 85.0])
 def test_spice_form_matches_python(geometry, temperature, tmp_path):
-    values = f"w={geometry.w:g} s={geometry.s:g} d={geometry.d:g} nr_r={geometry.turns}"
+    values = f"w={geometry.w:g} s={geometry.s:g} d={geometry.d:g} nr_r={geometry.turns} etched={geometry.etched}"
     if geometry.cell == "inductor3":
         line, terminals = "X{tag} {LA} {LC} {LB} {SUB} inductor3 " + values, ("LA", "LC", "LB")
     else:
