@@ -15,7 +15,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 SIZING := design/lna_sizing.toml
 
-.PHONY: all netlist layout benches datasheet size size-smoke signoff test review study study-search models spiral-report pex-venv lock clean
+.PHONY: all netlist layout benches datasheet size size-smoke signoff test review study study-search models spiral-report pex-venv lock fixtures check-lbe clean
 
 all: netlist layout signoff
 
@@ -48,6 +48,10 @@ layout:
 
 signoff: netlist layout $(VENV)/installed
 	signoff run signoff/lna.toml
+
+# LBE (substrate etching) under exactly the coils that the sizing marks as etched
+check-lbe: layout $(VENV)/installed
+	$(PY) -m hespeak.checks.lbe $(SIZING) build/gds/lna_core.gds
 
 test: $(VENV)/installed $(PEXVENV)/installed
 	KPEX=$(CURDIR)/$(PEXVENV)/bin/kpex $(PY) -m pytest -q tests
@@ -102,6 +106,11 @@ study-search: $(VENV)/installed
 # copies the locked specification; CI never runs this
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# copies the data from elsewhere that the tests read; CI never runs this
+fixtures:
+	mkdir -p tests/fixtures
+	install -m 644 ../shared/fixtures/field_solver_inductor2.csv tests/fixtures/
 
 clean:
 	rm -rf build

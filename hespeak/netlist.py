@@ -12,10 +12,13 @@ def _um(value):
 
 
 def _coil(name, nodes, cell, coil):
-    return (
+    line = (
         f"{name} {nodes} {cell} w={_um(coil.w_um)} s={_um(coil.s_um)} "
         f"d={_um(coil.d_um)} nr_r={coil.turns}"
     )
+    if coil.etched:
+        line += " etched=1"
+    return line
 
 
 def _mim(name, nodes, mim):

@@ -125,3 +125,54 @@ def test_centre_tap_capacitor_only_in_the_autotransformer(tmp_path):
     assert result.returncode != 0
     assert "centre-tap capacitor only in the input autotransformer" in result.stderr
     assert not output.exists()
+
+
+# substrate etching of a single coil
+def one_coil(folder, *extra):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    environment = dict(os.environ)
+    environment["KLAYOUT_PATH"] = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout"
+    environment["TMPDIR"] = str(folder)
+    output = folder / "coil.gds"
+    command = [klayout, "-zz", "-r", "hespeak/layout/one_coil.py", "-rd", "cell=inductor3", "-rd", "w=5",
+               "-rd", "s=2.1", "-rd", "d=90", "-rd", "turns=4", "-rd", f"output={output}"]
+    for value in extra:
+        command += ["-rd", value]
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+    return result, output
+
+
+def drawn_region(output, pair):
+    loaded = db.Layout()
+    loaded.read(str(output))
+    index = loaded.find_layer(*pair)
+
+    # merged() copies the shapes out, since a region on a recursive iterator reads the layout lazily
+    return db.Region() if index is None else db.Region(loaded.top_cell().begin_shapes_rec(index)).merged()
+
+
+def test_one_coil_with_sube_draws_lbe_over_its_ind(tmp_path):
+    result, output = one_coil(tmp_path, "subE=1")
+
+    assert result.returncode == 0, result.stderr
+    lbe, ind = drawn_region(output, (157, 0)), drawn_region(output, (27, 0))
+    assert not lbe.is_empty()
+    assert (lbe ^ ind).is_empty()
+
+
+@pytest.mark.parametrize("extra", [(), ("subE=0",)], ids=["absent", "off"])
+def test_one_coil_is_plain_by_default(tmp_path, extra):
+    result, output = one_coil(tmp_path, *extra)
+
+    assert result.returncode == 0, result.stderr
+    assert drawn_region(output, (157, 0)).is_empty()
+
+
+@pytest.mark.parametrize("value", ["yes", "2"])
+def test_one_coil_refuses_a_garbled_sube(tmp_path, value):
+    result, output = one_coil(tmp_path, f"subE={value}")
+
+    assert result.returncode != 0
+    assert "subE=0 or subE=1" in result.stderr
+    assert not output.exists()

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "design" / "lna_sizing.toml"
 GOOD = Path(__file__).resolve().parent / "cases" / "sizing_good.toml"
 AUTOTRANSFORMER = Path(__file__).resolve().parent / "cases" / "sizing_autotransformer.toml"
+ETCHED = Path(__file__).resolve().parent / "cases" / "sizing_etched.toml"
 
 INSTANCES = [
     "XL34 RFIN TAPIN NIN VSS inductor3 w=5u s=2.1u d=90u nr_r=4",
@@ -141,6 +142,45 @@ def test_m2_width_touches_only_xm2(good):
             "XM2 D2 VDD D1 VSS sg13_lv_nmos w=48u l=0.13u ng=6 rfmode=1",
         )
     ]
+
+
+# substrate etching
+def test_plain_coils_carry_no_etched_parameter(good, autotransformer, committed):
+    for sizing in (good, autotransformer, committed):
+        assert "etched" not in render(sizing)
+
+
+def test_etched_coil_ends_its_line_with_etched(good):
+    before = render(good).splitlines()
+    etched = dataclasses.replace(good, ll=dataclasses.replace(good.ll, etched=True))
+    after = render(etched).splitlines()
+
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert len(before) == len(after)
+    assert changed == [
+        (
+            "XLL TAPOUT VDD VSS inductor2 w=3u s=2.1u d=67.6u nr_r=3",
+            "XLL TAPOUT VDD VSS inductor2 w=3u s=2.1u d=67.6u nr_r=3 etched=1",
+        )
+    ]
+
+
+def test_etched_case_file(tmp_path):
+    output = tmp_path / "lna_core.spice"
+
+    assert main([str(ETCHED), str(output)]) == 0
+
+    lines = instance_lines(output.read_text(encoding="utf-8"))
+    assert [line for line in lines if "etched" in line] == [
+        "XL34 RFIN TAPIN NIN VSS inductor3 w=5u s=2.1u d=90u nr_r=4 etched=1"
+    ]
+
+
+def test_etched_pad_coil(autotransformer):
+    etched = dataclasses.replace(autotransformer, lpad=dataclasses.replace(autotransformer.lpad, etched=True))
+
+    assert render(etched).count(" etched=1") == 1
+    assert next(line for line in render(etched).splitlines() if line.startswith("XLPAD ")).endswith(" etched=1")
 
 
 # rendering rules

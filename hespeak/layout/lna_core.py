@@ -39,6 +39,11 @@ def coil_terminals(canvas, instance):
 
 def place_coil(canvas, kind, coil, left):
     params = {"w": um(coil.w_um), "s": um(coil.s_um), "d": um(coil.d_um), "nr_r": coil.turns}
+
+    # subE takes a Python bool: the PCell tests it for truth, so the strings "0" and "False"
+    # would etch as well. A plain coil keeps the kit's default.
+    if coil.etched:
+        params["subE"] = True
     probe = canvas.pcell(kind, params, 0.0, COIL_ROW_Y)
     half = instance_box(canvas, probe, IND).width() / 2
     probe.delete()

@@ -1,5 +1,6 @@
 """One kit coil with its terminals labelled; run as klayout -zz -r hespeak/layout/one_coil.py
--rd cell=inductor3 -rd w=5 -rd s=2.1 -rd d=100 -rd turns=4 -rd output=FILE.gds (lengths in um)."""
+-rd cell=inductor3 -rd w=5 -rd s=2.1 -rd d=100 -rd turns=4 -rd output=FILE.gds (lengths in um),
+and -rd subE=1 for an etched coil."""
 
 import pathlib
 import sys
@@ -20,8 +21,16 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"error: one_coil.py needs cell, w, s, d, turns and output ({error})", file=sys.stderr)
         sys.exit(1)
+    etched = globals().get("subE", "0")
+    if etched not in ("0", "1"):
+        print(f"error: one_coil.py takes subE=0 or subE=1, not subE={etched}", file=sys.stderr)
+        sys.exit(1)
+
+    params = {"w": um(w), "s": um(s), "d": um(d), "nr_r": turns}
+    if etched == "1":
+        params["subE"] = True
     canvas = Canvas("coil_test")
-    instance = canvas.pcell(cell, {"w": um(w), "s": um(s), "d": um(d), "nr_r": turns}, 0.0, 0.0)
+    instance = canvas.pcell(cell, params, 0.0, 0.0)
     terminals = coil_terminals(canvas, instance)
     wanted = {"LA", "LB", "LC"} if cell == "inductor3" else {"LA", "LB"}
     if set(terminals) != wanted:

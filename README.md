@@ -17,15 +17,19 @@ On a fresh machine two commands do everything:
     make        # netlist and layout from source, then signoff
     make test   # the unit tests, in a virtual environment under build/
 
-`make netlist`, `make layout` and `make signoff` run one step each. `make review` reruns the
+`make netlist`, `make layout` and `make signoff` run one step each. A coil marked `etched = true`
+in the sizing gets the kit's substrate etching (LBE), which the kit's LVS does not see, so
+`make check-lbe` checks that LBE lies under exactly those coils. `make review` reruns the
 ideal-coil study benches behind "Study benches for two design-review cases" (doc/review_cases.md).
 `make study` reruns the benches behind "Sizing study of lna_core" (doc/sizing_study.md), and
 `make study-search` its network search, which takes about three hours on eight cores.
 `make benches` renders the ngspice decks in `benches/` from the Jinja2 templates in
 `hespeak/decks` and `specs/uwb_lna.toml`, and `make datasheet` runs the benches on the schematic
 at every locked corner and writes doc/datasheet.md from that run's spec table. `make models` rewrites `models/inductors.spice`, the SPICE form of the own coil model, and
-`make spiral-report` its coil table in doc/spiral_model.md. `make lock` copies the locked
-specification into `signoff/`; CI never runs it.
+`make spiral-report` its coil table in doc/spiral_model.md. `python -m hespeak.spiral_fixture`
+prints the coil model beside the field-solver data in `tests/fixtures/`, which `make fixtures`
+copies from the shared fixtures. `make lock` copies the locked specification into `signoff/`;
+CI runs neither.
 
 The block is described in doc/lna_core.md, its sizing study in doc/sizing_study.md, the model
 of the kit's coils in doc/spiral_model.md, and doc/design_review.rst tracks the findings of the
