@@ -227,3 +227,31 @@ Review of the optimiser (R14 to R18)
      - Equal trial counts for each arrangement, each candidate judged at its worst corner with
        the coil temperature coefficient and the stated lead.
      - The per-arrangement table of "Sizing run of lna_core".
+
+Review of the third sizing attempt's plan (R19 to R24)
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 30 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20, coils past the field-solver data
+     - The field-solver fixture spans inner diameters of 48 to 142 um on inductor2, while the
+       sizing chose L3,4 and LL near 270 um. The one-turn row's 47.65 um lies under the PCell's
+       minimum, and its self-resonance is only a bound.
+     - High
+     - The coil model meets the fixture at all three coils without a fitted coefficient, so no
+       capacitance correction is carried. KLayout-PEX with the IND marker removed gives a second
+       calculation of the oxide capacitance at one large inductor2 and one large inductor3. The
+       one-turn row is read at the PCell's least inner diameter (47.67 um on the kit's 5 nm grid)
+       with a one-sided self-resonance. The search bounds follow in the search-space step.
+     - ``tests/test_spiral_fixture.py`` (each figure of each row through the SPICE form, the
+       limit edges, the one-sided bound, the reader's refusals and a known R-L-C),
+       ``tests/test_coil_capacitance_pex.py`` (LL and L3,4 within 20 %), and the tables of "Own
+       spiral model for the kit's coils". The bounds reader's case past the diameter bound is not
+       built yet (``hespeak:part:coil_bounds``).
