@@ -264,8 +264,8 @@ autotransformer in both runs.
 
 What limits the rows now, against the first attempt:
 
-- The own coil model gives the kit's coils a Q of about 5 to 13 at 5 GHz, against the 10 to 12
-  the study assumed, because of the one-face skin-effect formula and the TopVia2 arrays at
+- The first coil model gave the kit's coils a Q of about 5 to 13 at 5 GHz, against the 10 to 12
+  the study assumed, because of its one-face skin-effect formula and the TopVia2 arrays at
   1.1 ohm a cut. Every coil in the input path adds its loss to the noise, so NF binds at the hot
   corners, where the coil metal is 23 % more resistive.
 - The three M1 instances carry about 15 ohm of gate resistance (45 ohm each at rfmode=1), which
@@ -276,6 +276,14 @@ What limits the rows now, against the first attempt:
 The next attempt can search the bias current and the two-part decoupling bank, add the gate-on-tap
 arrangement and the output make-up coil, use more M1 instances for a lower gate resistance, and
 study the coils' substrate-etching option once its substrate is modelled.
+
+The figures above were made with the first coil model. Held against the field solver ("Own spiral
+model for the kit's coils", section "Field-solver comparison"), the model now gives the kit's
+coils about twice the capacitance, and L3,4 of this sizing resonates at 4.7 GHz with LB on ground
+instead of 6.3 GHz. On the same sizing the schematic benches read S21 5.05 dB at slow_hot, S11
+-4.06 dB at fast_cold, NF 6.71 dB at slow_hot and IIP3 -0.56 dBm at hot_lowres (`make datasheet`
+and the ip3 run of doc/datasheet.md, commit ce91f00), against 7.22, -6.62, 5.86 and -1.28 with the
+first model. The third attempt searches with the current model.
 
 ## Reproducing the figures
 
