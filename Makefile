@@ -13,6 +13,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# the Python with klayout that runs the kit's run_drc.py
+export PYTHON_EXE ?= /opt/eda/bin/python
+
 SIZING := design/lna_sizing.toml
 
 .PHONY: all netlist layout benches datasheet size size-smoke signoff test review study study-search models spiral-report pex-venv lock fixtures check-lbe clean
