@@ -59,7 +59,8 @@ def coil_section(name, cell, label, coil):
         f"w = {coil.w_um:g} um, s = {coil.s_um:g} um, d = {coil.d_um:g} um, {coil.turns} turns, "
         f"outer diameter {geometry.outer * 1e6:.1f} um. Target {coil.target_nh:g} nH; the model gives "
         f"{parts.inductance * 1e9:.3f} nH at low frequency (leads {sp.lead_inductance(geometry) * 1e12:.1f} pH) "
-        f"and resonates at {srf} with LB on ground.",
+        f"and resonates at {srf} with LB on ground"
+        f"{' (over LBE, oxide kept; the table below is at that end too)' if geometry.etched else ''}.",
         "",
         f"DC resistance {sum(resistance.values()):.2f} ohm: TopMetal2 {resistance['tm2']:.2f}, TopMetal1 "
         f"{resistance['tm1']:.2f}, TopVia2 {resistance['vias']:.2f}. Oxide capacitance "
