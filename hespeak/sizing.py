@@ -16,8 +16,11 @@ CASCODE_W_MIN_UM = 40.0
 
 # Where RFIN, the gate and the feedback meet the input coil. The autotransformer adds a pad
 # coil and a pad capacitor and ties the input coil's far end to VSS.
-ARRANGEMENTS = ("paper order", "input autotransformer")
-ARRANGEMENT_PARTS = {"paper order": (), "input autotransformer": ("lpad", "cpad")}
+ARRANGEMENTS = ("paper order", "gate on tap", "input autotransformer")
+ARRANGEMENT_PARTS = {"paper order": (), "gate on tap": (), "input autotransformer": ("lpad", "cpad")}
+
+# constant-gm reference of the benches, whose rppd is 4 um wide
+BIAS_RPPD_W_UM = 4.0
 
 # coils, inductor2 and inductor3
 COIL_W_MIN_UM = 2.0
@@ -71,16 +74,6 @@ class Mos:
     ng: int
 
 
-@dataclass(frozen=True)
-class MosArray:
-    """Repeated instances in parallel, each w_um wide, so each is a mismatch draw of its own."""
-
-    w_um: float
-    l_um: float
-    ng: int
-    count: int
-
-
 # A coil's target values are what the study benches simulate until the spiral model gives
 # them from the geometry; the netlist and the layout read only the geometry and etched.
 # etched is keyword-only so that the tapped coil's target_k keeps its place.
@@ -113,6 +106,11 @@ class Mim:
 
 
 @dataclass(frozen=True)
+class Bias:
+    rs_l_um: float
+
+
+@dataclass(frozen=True)
 class MimBank:
     w_um: float
     l_um: float
@@ -122,7 +120,7 @@ class MimBank:
 @dataclass(frozen=True)
 class Sizing:
     arrangement: str
-    m1: MosArray
+    m1: Mos
     m2: Mos
     l34: TappedCoil
     l12: TappedCoil
@@ -132,19 +130,22 @@ class Sizing:
     cb: Mim
     cf: Mim
     cout: Mim
+    cbyp: Mim
     cdec: MimBank
     rdec: Resistor
+    bias: Bias
     lpad: Coil | None = None
     cpad: Mim | None = None
     ctap: Mim | None = None
     cdrain: Mim | None = None
+    lm: Coil | None = None
 
 
-# parts that only some arrangements have, and small capacitors the sizing may leave out
+# parts that only some arrangements have, and parts the sizing may leave out
 _ARRANGEMENT_TABLES = {"lpad", "cpad"}
-_OPTIONAL_TABLES = {"ctap", "cdrain"}
+_OPTIONAL_TABLES = {"ctap", "cdrain", "lm"}
 
-COIL_CELLS = {"l34": "inductor3", "l12": "inductor3", "ll": "inductor2", "lpad": "inductor2"}
+COIL_CELLS = {"l34": "inductor3", "l12": "inductor3", "ll": "inductor2", "lpad": "inductor2", "lm": "inductor2"}
 _COIL_TURNS_MIN = {"inductor2": INDUCTOR2_TURNS_MIN, "inductor3": INDUCTOR3_TURNS_MIN}
 
 
@@ -273,11 +274,25 @@ def _read_sizing(document, fail):
         if not isinstance(table, dict):
             raise fail(f"{name} is not a table")
         kind = part.type if part.default is MISSING else _OPTIONAL_KINDS[name]
+        if name in ("m1", "m2"):
+            table = _single_device(name, table, fail)
         tables[name] = _read_table(name, table, kind, fail)
     return Sizing(**tables)
 
 
-_OPTIONAL_KINDS = {"lpad": Coil, "cpad": Mim, "ctap": Mim, "cdrain": Mim}
+_OPTIONAL_KINDS = {"lpad": Coil, "cpad": Mim, "ctap": Mim, "cdrain": Mim, "lm": Coil}
+
+
+# Both attempts before the third drew M1 as three instances, which is a device of 18 fingers
+# with a third of the kit's fixed gate resistance. A count of one is the only one read.
+def _single_device(name, table, fail):
+    if "count" not in table:
+        return table
+    count = table["count"]
+    if isinstance(count, bool) or count != 1:
+        raise fail(f"{name}.count = {_show(count)}; {name} is one device of {MOS_FINGERS} gate fingers, "
+                   f"so give its whole width in {name}.w_um and no count")
+    return {key: value for key, value in table.items() if key != "count"}
 
 
 def _read_table(name, table, kind, fail):
@@ -352,8 +367,10 @@ def _check_bounds(sizing, fail):
     _check_resistor("rf", "rppd", sizing.rf, RPPD_W_MIN_UM, RPPD_L_MIN_UM, fail)
     _check_resistor("rb", "rhigh", sizing.rb, RHIGH_W_MIN_UM, RHIGH_L_MIN_UM, fail)
     _check_resistor("rdec", "rppd", sizing.rdec, RPPD_W_MIN_UM, RPPD_L_MIN_UM, fail)
+    _on_grid("bias.rs_l_um", sizing.bias.rs_l_um, LAYOUT_GRID_UM, fail)
+    _at_least("bias.rs_l_um", sizing.bias.rs_l_um, RPPD_L_MIN_UM, "rppd Lmin", fail)
 
-    for name in ("cb", "cf", "cout", "cdec", "cpad", "ctap", "cdrain"):
+    for name in ("cb", "cf", "cout", "cbyp", "cdec", "cpad", "ctap", "cdrain"):
         mim = getattr(sizing, name)
         if mim is not None:
             _check_mim(name, mim, fail)

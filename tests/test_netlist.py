@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from hespeak.netlist import main, render
-from hespeak.sizing import load
+from hespeak.sizing import Coil, load
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "design" / "lna_sizing.toml"
@@ -18,7 +18,7 @@ INSTANCES = [
     "XL34 RFIN TAPIN NIN VSS inductor3 w=5u s=2.1u d=90u nr_r=4",
     "XCB NIN G1 cap_cmim w=32u l=32u",
     "XRB VB G1 VSS rhigh w=0.5u l=20u b=0",
-    "XM1A D1 G1 VSS VSS sg13_lv_nmos w=60u l=0.13u ng=6 rfmode=1",
+    "XM1 D1 G1 VSS VSS sg13_lv_nmos w=60u l=0.13u ng=6 rfmode=1",
     "XM2 D2 VDD D1 VSS sg13_lv_nmos w=42u l=0.13u ng=6 rfmode=1",
     "XL12 D2 TAPOUT NOUT VSS inductor3 w=4u s=2.1u d=72u nr_r=8",
     "XLL TAPOUT VDD VSS inductor2 w=3u s=2.1u d=67.6u nr_r=3",
@@ -30,7 +30,10 @@ INSTANCES = [
     "XCDEC3 VDD NDEC cap_cmim w=40u l=40u",
     "XCDEC4 VDD NDEC cap_cmim w=40u l=40u",
     "XRDEC NDEC VSS VSS rppd w=30u l=0.885u b=0",
+    "XCBYP VDD VSS cap_cmim w=20u l=20u",
 ]
+
+MAKEUP = dict(w_um=3.0, s_um=2.1, d_um=100.0, turns=2, target_nh=0.5, target_q=5.0)
 
 
 @pytest.fixture(scope="module")
@@ -114,12 +117,82 @@ def test_small_capacitors_follow_the_sizing(good, autotransformer):
     assert not any(line.startswith(("XCTAP", "XCDRAIN")) for line in render(good).splitlines())
 
 
-def test_m1_is_repeated_not_multiplied(autotransformer):
+def test_m1_is_one_six_finger_device(autotransformer):
     lines = [line for line in render(autotransformer).splitlines() if line.startswith("XM1")]
 
-    assert lines == [
-        f"XM1{letter} D1 G1 VSS VSS sg13_lv_nmos w=40.02u l=0.13u ng=6 rfmode=1" for letter in "ABC"
-    ]
+    assert lines == ["XM1 D1 G1 VSS VSS sg13_lv_nmos w=120.06u l=0.13u ng=6 rfmode=1"]
+
+
+def test_gate_on_tap_input_network(good):
+    text = render(dataclasses.replace(good, arrangement="gate on tap"))
+
+    # RFIN on one end, the gate through CB on the centre tap, the feedback on the far end
+    assert nodes(text, "XL34")[:4] == ["RFIN", "NIN", "NFB", "VSS"]
+    assert nodes(text, "XCB")[:2] == ["NIN", "G1"]
+    assert nodes(text, "XCF")[:2] == ["NFB", "NRF"]
+    assert "* arrangement: gate on tap" in text.splitlines()
+
+
+def test_gate_on_tap_centre_tap_capacitor_sits_on_the_tap(good):
+    tapped = dataclasses.replace(good, arrangement="gate on tap", ctap=dataclasses.replace(good.cb, w_um=5.0, l_um=5.0))
+
+    assert nodes(render(tapped), "XCTAP")[:2] == ["NIN", "VSS"]
+
+
+# Where the feedback and the gate land on the input coil, as the arrangements table has it:
+# pin 1 is end A, pin 2 the centre tap, pin 3 end B.
+ARRANGEMENT_NODES = {
+    "paper order": {"feedback": 2, "gate": 3, "rfin": 1},
+    "gate on tap": {"feedback": 3, "gate": 2, "rfin": 1},
+    "input autotransformer": {"feedback": 2, "gate": 3, "rfin": None},
+}
+
+
+@pytest.mark.parametrize("arrangement", list(ARRANGEMENT_NODES))
+def test_feedback_lands_on_the_named_node(good, autotransformer, arrangement):
+    sizing = autotransformer if arrangement == "input autotransformer" else dataclasses.replace(good, arrangement=arrangement)
+    text = render(sizing)
+    coil = nodes(text, "XL34")
+    named = ARRANGEMENT_NODES[arrangement]
+
+    assert nodes(text, "XCF")[0] == coil[named["feedback"] - 1]
+    assert nodes(text, "XCB")[0] == coil[named["gate"] - 1]
+    if named["rfin"]:
+        assert coil[named["rfin"] - 1] == "RFIN"
+    else:
+        assert nodes(text, "XLPAD")[:2] == ["RFIN", coil[1]]
+        assert coil[0] == "VSS"
+
+
+def test_makeup_coil_sits_between_the_drain_and_the_output_coil(good):
+    present = render(dataclasses.replace(good, lm=Coil(**MAKEUP)))
+
+    assert nodes(present, "XLM") == ["D2", "DL12", "VSS", "inductor2", "w=3u", "s=2.1u", "d=100u", "nr_r=2"]
+    assert nodes(present, "XL12")[:4] == ["DL12", "TAPOUT", "NOUT", "VSS"]
+    assert nodes(render(good), "XL12")[:4] == ["D2", "TAPOUT", "NOUT", "VSS"]
+    assert not any(line.startswith("XLM") for line in render(good).splitlines())
+
+
+def test_etched_makeup_coil(good):
+    text = render(dataclasses.replace(good, lm=Coil(**MAKEUP, etched=True)))
+
+    assert next(line for line in text.splitlines() if line.startswith("XLM ")).endswith(" etched=1")
+
+
+def test_bank_has_both_parts(good):
+    text = render(good)
+
+    assert nodes(text, "XCBYP")[:2] == ["VDD", "VSS"]
+    assert nodes(text, "XRDEC")[:2] == ["NDEC", "VSS"]
+    assert all(nodes(text, f"XCDEC{index}")[:2] == ["VDD", "NDEC"] for index in range(1, 5))
+
+
+def test_cell_name_is_given(good):
+    lines = render(good, cell="lna_core_options").splitlines()
+
+    assert lines[0].startswith("* lna_core_options:")
+    assert ".subckt lna_core_options RFIN RFOUT VB VDD VSS" in lines
+    assert lines[-1] == ".ends lna_core_options"
 
 
 def test_no_multiplier(good):

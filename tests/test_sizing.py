@@ -12,8 +12,8 @@ from hespeak.sizing import (
     Coil,
     Mim,
     MimBank,
+    Bias,
     Mos,
-    MosArray,
     Resistor,
     Sizing,
     SizingError,
@@ -86,7 +86,7 @@ def test_good_case_loads_every_part():
     sizing = load(GOOD)
 
     assert sizing.arrangement == "paper order"
-    assert sizing.m1 == MosArray(60.0, 0.13, 6, 1)
+    assert sizing.m1 == Mos(60.0, 0.13, 6)
     assert sizing.m2 == Mos(42.0, 0.13, 6)
     assert sizing.l34 == TappedCoil(5.0, 2.1, 90.0, 4, 2.9, 12.0, 0.5)
     assert sizing.l12 == TappedCoil(4.0, 2.1, 72.0, 8, 9.0, 10.0, 0.5)
@@ -98,8 +98,10 @@ def test_good_case_loads_every_part():
     assert sizing.cout == Mim(36.0, 36.0)
     assert sizing.cdec == MimBank(40.0, 40.0, 4)
     assert sizing.rdec == Resistor(30.0, 0.885)
+    assert sizing.cbyp == Mim(20.0, 20.0)
+    assert sizing.bias == Bias(76.1)
     assert sizing.lpad is None and sizing.cpad is None
-    assert sizing.ctap is None and sizing.cdrain is None
+    assert sizing.ctap is None and sizing.cdrain is None and sizing.lm is None
 
 
 def test_autotransformer_case_loads_its_parts():
@@ -108,7 +110,6 @@ def test_autotransformer_case_loads_its_parts():
     assert sizing.arrangement == "input autotransformer"
     assert isinstance(sizing.lpad, Coil)
     assert isinstance(sizing.cpad, Mim)
-    assert sizing.m1.count > 1
 
 
 # arrangement
@@ -116,7 +117,7 @@ def test_missing_arrangement_is_refused(tmp_path):
     assert "arrangement is missing" in refused(variant(tmp_path, {"arrangement": DROP}))
 
 
-@pytest.mark.parametrize("value", ["gate on tap", "Paper order", 1, True])
+@pytest.mark.parametrize("value", ["gate on nokit", "Paper order", 1, True])
 def test_unknown_arrangement_is_refused(tmp_path, value):
     assert "is not one of" in refused(variant(tmp_path, {"arrangement": value}))
 
@@ -211,6 +212,50 @@ def test_unknown_loose_key_is_refused(tmp_path):
     assert "unknown key vdd" in refused(variant(tmp_path, {"vdd": 1.2}))
 
 
+# M1 and M2 are one device of six fingers each
+@pytest.mark.parametrize("name", ["m1", "m2"])
+@pytest.mark.parametrize("count", [3, 2, 0, 2.0, True, "1"])
+def test_instance_count_other_than_one_is_refused(tmp_path, name, count):
+    message = refused(variant(tmp_path, {f"{name}.count": count}))
+
+    assert f"{name}.count = " in message
+    assert "one device of 6 gate fingers" in message
+
+
+@pytest.mark.parametrize("name", ["m1", "m2"])
+def test_count_of_one_reads_as_the_device(tmp_path, name):
+    sizing = load(variant(tmp_path, {f"{name}.count": 1}))
+
+    assert getattr(sizing, name) == load(GOOD).__getattribute__(name)
+
+
+@pytest.mark.parametrize("name", ["m1", "m2"])
+@pytest.mark.parametrize("fingers", [5, 7, 1, 12, 18])
+def test_finger_count_other_than_six_is_refused(tmp_path, name, fingers):
+    message = refused(variant(tmp_path, {f"{name}.ng": fingers}))
+
+    assert f"{name}.ng = {fingers}; the block is laid out with 6 gate fingers" in message
+
+
+def test_gate_on_tap_reads(tmp_path):
+    assert load(variant(tmp_path, {"arrangement": "gate on tap"})).arrangement == "gate on tap"
+
+
+@pytest.mark.parametrize("part", ["cbyp", "bias"])
+def test_bank_and_bias_are_required(tmp_path, part):
+    assert f"table [{part}] is missing" in refused(variant(tmp_path, {part: DROP}))
+
+
+def test_makeup_coil_reads_and_is_checked(tmp_path):
+    coil = {"target_nh": 0.5, "target_q": 5.0, "w_um": 3.0, "s_um": 2.1, "d_um": 100.0, "turns": 2}
+    sizing = load(variant(tmp_path, {"lm": coil}))
+    assert sizing.lm == Coil(3.0, 2.1, 100.0, 2, 0.5, 5.0)
+
+    assert "lm.w_um = 1.99 is under 2 um" in refused(variant(tmp_path, {"lm": {**coil, "w_um": 1.99}}))
+    assert "lm.d_um = 10.0 is under" in refused(variant(tmp_path, {"lm": {**coil, "d_um": 10.0}}))
+    assert "lm.etched: its LBE octagon holds" in refused(variant(tmp_path, {"lm": {**coil, "etched": True}}))
+
+
 def test_scalar_in_place_of_a_table(tmp_path):
     assert "rf is not a table" in refused(variant(tmp_path, {"rf": 1.0}))
 
@@ -231,8 +276,7 @@ def test_scalar_in_place_of_a_table(tmp_path):
         ("l12.target_nh", 0, "is not positive"),
         ("l12.target_q", -10.0, "is not positive"),
         ("l34.target_k", 0, "is not positive"),
-        ("m1.count", 0, "is not positive"),
-        ("m1.count", 2.0, "is not an integer"),
+        ("bias.rs_l_um", "76.1u", "is not a number"),
     ],
 )
 def test_wrong_type_or_sign(tmp_path, dotted, value, words):
@@ -288,6 +332,9 @@ def test_bound_message_names_file_and_key(tmp_path):
         {"l12.turns": 7},
         {"rdec.l_um": 0.49},
         {"rdec.w_um": 30.002},
+        {"cbyp.w_um": 1.13},
+        {"bias.rs_l_um": 0.49},
+        {"bias.rs_l_um": 76.102},
         {"l34.target_k": 1.0},
         {"l12.target_k": 1.5},
     ],
@@ -320,7 +367,8 @@ def test_past_a_bound_is_refused(tmp_path, changes):
         {"rdec.l_um": 0.5},
         {"l12.turns": 6},
         {"l34.target_k": 0.99},
-        {"m1.count": 1},
+        {"bias.rs_l_um": 0.5},
+        {"cbyp.w_um": 1.14},
     ],
     ids=lambda changes: ",".join(f"{key}={value}" for key, value in changes.items()),
 )

@@ -63,7 +63,16 @@ w_um = 36.0
 l_um = 36.0
 
 # supply decoupling, VDD to VSS, cap_cmim repeated
+# undamped bypass MIM, VDD to VSS
+[cbyp]
+w_um = 20.0
+l_um = 20.0
+
 [cdec]
 w_um = 40.0
 l_um = 40.0
 count = 2
+
+# rppd length of the benches' constant-gm reference
+[bias]
+rs_l_um = 76.1

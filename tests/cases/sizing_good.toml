@@ -10,7 +10,6 @@ arrangement = "paper order"
 w_um = 60.0
 l_um = 0.13
 ng = 6
-count = 1
 
 [m2]
 w_um = 42.0
@@ -72,6 +71,11 @@ w_um = 36.0
 l_um = 36.0
 
 # supply decoupling, cap_cmim repeated, returned to VSS through rdec
+# undamped bypass MIM, VDD to VSS
+[cbyp]
+w_um = 20.0
+l_um = 20.0
+
 [cdec]
 w_um = 40.0
 l_um = 40.0
@@ -81,3 +85,7 @@ count = 4
 [rdec]
 w_um = 30.0
 l_um = 0.885
+
+# rppd length of the benches' constant-gm reference
+[bias]
+rs_l_um = 76.1
