@@ -60,10 +60,50 @@ def test_splitting_averages_length_but_not_area():
     assert terms_six["width"] == pytest.approx(terms_one["width"] * math.sqrt(6))
 
 
+# M1 as one device of six fingers, gm/Id, dI/I per 2 nm and gain from the study's tt run
+def study_m1(**values):
+    fields = dict(name="XM1", kind="nmos", w=107.01e-6, l=0.13e-6, count=1, gm_id=10.12,
+                  dl_sens=0.02308 / 2e-9, gain=0.944)
+    fields.update(values)
+    return Device(**fields)
+
+
+def test_m1_as_one_device_against_hand_figures():
+    # vt 10.12/V * 3.9 mV over sqrt(13.91 um2), length 2.308 % per 2 nm, both times the gain 0.944
+    values = {t.source: t.value for t in budget([study_m1()]).terms}
+    assert values["vt"] == pytest.approx(0.0099893, rel=1e-4)
+    assert values["beta"] == pytest.approx(0.0012655, rel=1e-4)
+    assert values["length"] == pytest.approx(0.0217875, rel=1e-4)
+    assert values["width"] == pytest.approx(3.5286e-5, rel=1e-4)
+
+
+def test_one_device_keeps_its_whole_length_draw():
+    one = budget([study_m1()])
+    three = budget([split(study_m1(), 3)])
+    length = {result: next(t.value for t in result.terms if t.source == "length") for result in (one, three)}
+    assert length[one] == pytest.approx(0.0217875, rel=1e-4)
+    assert length[three] == pytest.approx(length[one] / math.sqrt(3))
+    assert one.largest.source == "length"
+    assert one.total > three.total
+
+
 def test_sample_sigma_error():
     assert mismatch.sample_sigma_error(200) == pytest.approx(1 / math.sqrt(398))
+    assert mismatch.sample_sigma_error(2) == pytest.approx(1 / math.sqrt(2))
     with pytest.raises(ValueError):
         mismatch.sample_sigma_error(1)
+
+
+@pytest.mark.parametrize("samples", [0, -5, 2.0, True, "200", None])
+def test_garbled_sample_count_raises(samples):
+    with pytest.raises(ValueError):
+        mismatch.sample_sigma_error(samples)
+
+
+@pytest.mark.parametrize("parts", [0, -1, 1.5, True, "3"])
+def test_garbled_split_raises(parts):
+    with pytest.raises(ValueError):
+        split(study_m1(), parts)
 
 
 # the target
@@ -99,6 +139,33 @@ def test_unequal_terms_in_both_orders():
     assert forward.largest.device == "XBIG" and backward.largest.device == "XBIG"
     assert forward.largest.source == "vt" and backward.largest.source == "vt"
     assert forward.largest.size > 2 * max(t.size for t in forward.terms if t.device == "XSMALL")
+
+
+def test_largest_is_by_size_whatever_the_sign():
+    against = nmos(name="XAGAINST", gm_id=12.0, sign=-1)
+    along = nmos(name="XALONG", gm_id=11.0)
+    for devices in ([against, along], [along, against]):
+        result = budget(devices)
+        assert result.largest.device == "XAGAINST" and result.largest.source == "vt"
+        assert result.largest.value < 0
+
+
+def test_by_device_in_both_orders():
+    m1 = study_m1()
+    replica = Device(name="XRPB", kind="nmos", w=6.67e-6, l=0.13e-6, count=5, gm_id=13.59,
+                     dl_sens=0.03195 / 2e-9, gain=0.209, sign=-1)
+    forward = budget([m1, replica]).by_device()
+    backward = budget([replica, m1]).by_device()
+    assert list(forward) == ["XM1", "XRPB"] and list(backward) == ["XRPB", "XM1"]
+    assert forward == pytest.approx(backward)
+    assert forward["XM1"] > 3 * forward["XRPB"]
+
+
+def test_without_leaves_out_only_the_named_devices():
+    result = budget([study_m1(), nmos(name="XB")])
+    assert result.without("XM1") == pytest.approx(result.by_device()["XB"])
+    assert result.without("XM1", "XB") == 0.0
+    assert result.without("XNONE") == pytest.approx(result.total)
 
 
 def test_largest_term_can_be_length():
@@ -144,6 +211,11 @@ def test_garbled_mapping_raises():
         budget([dict(entry, l="0.13u")])
     with pytest.raises(ValueError):
         budget([dict(entry, colour="red")])
+    # a count is required, even of one instance
+    with pytest.raises(ValueError):
+        budget([{k: v for k, v in entry.items() if k != "count"}])
+    with pytest.raises(ValueError):
+        budget([dict(entry, count=3.0)])
 
 
 def test_garbled_list_raises():
