@@ -73,9 +73,9 @@ def worst_corner(results):
     return worst
 
 
-def rf_deck(sizing, corner, folder, spec):
-    """The rendered rf deck with the corner's models, supply and temperature, and the cell."""
-    deck = decks.render("rf", spec, folder)
+def rf_deck(sizing, corner, folder, spec, bench="rf"):
+    """The rendered deck with the corner's models, supply and temperature, the cell and the reference."""
+    deck = decks.render(bench, spec, folder)
     title, body = deck.split("\n", 1)
     header = "\n".join([
         f".lib cornerMOSlv.lib mos_{corner.process}",
@@ -86,7 +86,8 @@ def rf_deck(sizing, corner, folder, spec):
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
     ])
-    return f"{title}\n{header}\n{body}", {"cell.spice": render(sizing)}
+    files = {"cell.spice": render(sizing), decks.REFERENCE_FILE: decks.reference(sizing.bias)}
+    return f"{title}\n{header}\n{body}", files
 
 
 def rf_corner_figures(folder, corner, spec):
@@ -126,6 +127,33 @@ def evaluate(sizing, folder, corner_set=None, spec=None, workers=None):
     return results, worst, None
 
 
+def crossing_corner(bounds):
+    """The crossing that the current constraint adds to the locked corners."""
+    crossing = bounds.tables["bias"]["crossing"]
+    return Corner("crossing", crossing["process"], float(crossing["vdd"]), float(crossing["temp"]),
+                  crossing["res"], crossing["cap"])
+
+
+def crossing_current(folder):
+    """Supply current of a finished operating-point run at the crossing, in mA."""
+    log = (Path(folder) / "ngspice.log").read_text(encoding="utf-8", errors="replace")
+    return figures(log, ["idd_ma"], source=str(folder))["idd_ma"]
+
+
+def current_budget(worst, crossing_ma, bias):
+    """Greatest current of the corners and the crossing, times 1 + sigmas x spread, with where it is."""
+    corner_ma, corner = worst["idd_ma"]
+    current, where = (crossing_ma, "crossing") if crossing_ma > corner_ma else (corner_ma, corner)
+    return current * (1 + bias["sigmas"] * bias["spread"]), where
+
+
+def search_limits(bounds, path=LIMITS):
+    """The binding rf rows and the current constraint of the bounds' bias table."""
+    limits = binding_limits(path)
+    limits["idd_budget"] = ("idd_budget_ma", "max", bounds.tables["bias"]["current_max_ma"])
+    return limits
+
+
 def shortfall(worst, limits):
     """Normalised shortfall of each binding row: positive where the row misses, by how much."""
     result = {}
@@ -157,7 +185,7 @@ def binding_limits(path=LIMITS):
 INFEASIBLE = 1e3
 PENALTY = 10.0
 COST_ROWS = ("s21_min", "s11_max", "nf_max")
-PENALTY_ROWS = ("idd", "k_min", "mu_min")
+PENALTY_ROWS = ("idd", "idd_budget", "k_min", "mu_min")
 
 
 def cost(worst, limits):
@@ -183,6 +211,7 @@ class Record:
     worst: dict | None
     error: str | None
     cost: float
+    crossing_ma: float | None = None
 
 
 def _run_one(job):
@@ -199,7 +228,8 @@ def evaluate_many(points, bounds, spec, corner_set, folder, workers, phase):
 
     from .bounds import BoundsError, sizing_of
 
-    limits = binding_limits()
+    limits = search_limits(bounds)
+    crossing = crossing_corner(bounds)
     prepared, jobs = [], []
     for index, (arrangement, values) in enumerate(points):
         base = Path(folder) / f"candidate{index}"
@@ -212,12 +242,14 @@ def evaluate_many(points, bounds, spec, corner_set, folder, workers, phase):
         for corner in corner_set.values():
             text, files = rf_deck(sizing, corner, base / corner.name, spec)
             jobs.append(((index, corner.name), Job(f"rf {corner.name}", text, base / corner.name, files, timeout=300)))
+        text, files = rf_deck(sizing, crossing, base / crossing.name, spec, bench="op")
+        jobs.append(((index, crossing.name), Job(f"op {crossing.name}", text, base / crossing.name, files, timeout=300)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         errors = dict(zip([key for key, _ in jobs], pool.map(_run_one, [job for _, job in jobs])))
 
     records = []
     for index, (arrangement, values, sizing, document, error) in enumerate(prepared):
-        results = worst = None
+        results = worst = crossing_ma = None
         if error is None:
             failed = [message for (number, _), message in errors.items() if number == index and message]
             if failed:
@@ -227,13 +259,15 @@ def evaluate_many(points, bounds, spec, corner_set, folder, workers, phase):
                 base = Path(folder) / f"candidate{index}"
                 results = {name: rf_corner_figures(base / name, corner, spec) for name, corner in corner_set.items()}
                 worst = worst_corner(results)
+                crossing_ma = crossing_current(base / crossing.name)
+                worst["idd_budget_ma"] = current_budget(worst, crossing_ma, bounds.tables["bias"])
                 low, where = worst["m1_vds_margin_v"]
                 if low < HEADROOM_MIN_V:
                     error = f"VDS1 - VDsat1 is {low:.3f} V at {where}, under {HEADROOM_MIN_V} V"
             except (SimError, OptimiseError, ValueError) as problem:
                 error = str(problem)
         value = INFEASIBLE if error else cost(worst, limits)
-        records.append(Record(phase, arrangement, dict(values), document, results, worst, error, value))
+        records.append(Record(phase, arrangement, dict(values), document, results, worst, error, value, crossing_ma))
     return records
 
 
@@ -276,19 +310,70 @@ def best_margin(records, limits):
     return max(feasible) if feasible else float("nan")
 
 
+def _middle(variable):
+    if variable.choices:
+        return variable.choices[(len(variable.choices) - 1) // 2]
+    if variable.log:
+        return math.sqrt(variable.low * variable.high)
+    return (variable.low + variable.high) / 2
+
+
+def option_points(bounds, arrangement, frequency=5e9):
+    """Points that phase one tries first: every option on, the make-up coil with no coil etched,
+    and every option off.
+
+    All start from the middle of the box. With options on, every coil is etched at its greatest
+    diameter, where its LBE area is largest, the output coil has its most turns, and the make-up
+    coil takes the greatest share that the bounds accept. Where none is accepted, the last one
+    tried is returned and the bounds refuse it in the run.
+    """
+    from .bounds import COILS, BoundsError, sizing_of
+    from .bounds import variables as variables_of
+
+    variables = variables_of(bounds, arrangement)
+    by_name = {variable.name: variable for variable in variables}
+    off = {variable.name: _middle(variable) for variable in variables}
+    on = dict(off)
+    for name in (*COILS, "lm"):
+        if f"{name}.etched" in by_name:
+            off[f"{name}.etched"] = False
+            on[f"{name}.etched"] = True
+        if f"{name}.d_fraction" in by_name:
+            on[f"{name}.d_fraction"] = 1.0
+    if "lm.share" not in by_name:
+        return [on, off]
+
+    share = by_name["lm.share"]
+    off["lm.share"] = share.low
+    on["l12.turns"] = by_name["l12.turns"].choices[-1]
+    for fraction in (1.0, 0.75, 0.5, 0.25):
+        on["lm.share"] = share.low + fraction * (share.high - share.low)
+        try:
+            sizing, _ = sizing_of(bounds, arrangement, on, frequency)
+        except (BoundsError, SizingError, spiral.SpiralError):
+            continue
+        if sizing.lm is not None:
+            break
+    plain = {name: (False if name.endswith(".etched") else value) for name, value in on.items()}
+    return [on, plain, off]
+
+
 def phase_one(bounds, spec, corner_set, trials, seed, workers, folder, progress):
-    """optuna on the cost, the same number of trials for each arrangement."""
+    """optuna on the cost, the same number of trials for each arrangement, the first two with
+    every option on and every option off."""
     import optuna
 
     from .bounds import variables as variables_of
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    limits = binding_limits()
-    batch = max(1, workers // len(corner_set))
+    limits = search_limits(bounds)
+    batch = max(1, workers // (len(corner_set) + 1))
     records = []
     for arrangement in bounds.arrangements:
         variables = variables_of(bounds, arrangement)
         study = optuna.create_study(sampler=optuna.samplers.TPESampler(seed=seed))
+        for params in option_points(bounds, arrangement)[:trials]:
+            study.enqueue_trial(params)
         done = 0
         while done < trials:
             asked = [study.ask() for _ in range(min(batch, trials - done))]
@@ -339,7 +424,7 @@ def phase_two(bounds, spec, corner_set, starts, population, generations, seed, w
 
     from .bounds import variables as variables_of
 
-    limits = binding_limits()
+    limits = search_limits(bounds)
     records = []
     for arrangement in bounds.arrangements:
         variables = variables_of(bounds, arrangement)

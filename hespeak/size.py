@@ -15,8 +15,16 @@ from . import optimise
 from . import spec as specification
 from .sizing import SizingError, load
 
-ORDER = ["m1", "m2", "lpad", "cpad", "l34", "l12", "ll", "rf", "rb", "cb", "cf", "cout", "ctap", "cdrain",
-         "cdec", "rdec"]
+ORDER = ["m1", "m2", "lpad", "cpad", "l34", "lm", "l12", "ll", "rf", "rb", "cb", "cf", "cout", "ctap", "cdrain",
+         "cbyp", "cdec", "rdec", "bias"]
+
+
+def _toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, float):
+        return f"{value:.6g}"
+    return str(value)
 
 
 def toml_text(document, header):
@@ -26,9 +34,63 @@ def toml_text(document, header):
             continue
         lines.append(f"[{name}]")
         for key, value in document[name].items():
-            lines.append(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+            lines.append(f"{key} = {_toml_value(value)}")
         lines.append("")
     return "\n".join(lines)
+
+
+# options of a candidate that the smoke run must see both ways in every arrangement
+def options_of(document, bounds):
+    """Option name -> its value in a built candidate, for the coverage table."""
+    found = {"make-up coil": "lm" in document}
+    for name in (*bounds_module.COILS, "lm"):
+        if name in document:
+            found[f"{name} etched"] = bool(document[name].get("etched", False))
+    return found
+
+
+def coverage(records, bounds):
+    """Per arrangement, the options and the values that its built candidates took."""
+    table = {arrangement: {} for arrangement in bounds.arrangements}
+    for record in records:
+        if record.document is None or record.arrangement not in table:
+            continue
+        for option, value in options_of(record.document, bounds).items():
+            table[record.arrangement].setdefault(option, set()).add(value)
+    return table
+
+
+def coverage_gaps(records, bounds):
+    """What no built candidate covered: every arrangement, and every option both ways."""
+    gaps = []
+    table = coverage(records, bounds)
+    for arrangement in bounds.arrangements:
+        seen = table[arrangement]
+        wanted = ["make-up coil"] + [f"{name} etched" for name in bounds_module.parts(bounds, arrangement)
+                                     if name in bounds_module.COILS or name == "lm"]
+        if not any(record.arrangement == arrangement and record.document is not None for record in records):
+            gaps.append(f"the {arrangement} built no candidate")
+            continue
+        for option in wanted:
+            for value in (False, True):
+                if value not in seen.get(option, set()):
+                    gaps.append(f"the {arrangement} built no candidate with {option} {'on' if value else 'off'}")
+    return gaps
+
+
+def coverage_table(records, bounds):
+    table = coverage(records, bounds)
+    options = sorted({option for seen in table.values() for option in seen})
+    lines = ["| Arrangement | Built | " + " | ".join(options) + " |", "|---" * (len(options) + 2) + "|"]
+    for arrangement in bounds.arrangements:
+        built = [record for record in records if record.arrangement == arrangement and record.document is not None]
+        cells = []
+        for option in options:
+            on = sum(1 for record in built if options_of(record.document, bounds).get(option) is True)
+            off = sum(1 for record in built if options_of(record.document, bounds).get(option) is False)
+            cells.append(f"{on} on, {off} off")
+        lines.append(f"| {arrangement} | {len(built)} | " + " | ".join(cells) + " |")
+    return lines
 
 
 def measured_speed(bounds, spec, corner_set, workers, folder, seed):
@@ -74,6 +136,18 @@ def corner_table(record):
     return lines
 
 
+def current_lines(chosen, bounds):
+    bias = bounds.tables["bias"]
+    budget, where = chosen.worst["idd_budget_ma"]
+    corner_ma, corner = chosen.worst["idd_ma"]
+    crossing = bias["crossing"]
+    return [f"The chosen point's reference rppd is {chosen.document['bias']['rs_l_um']:g} um long. It draws "
+            f"{corner_ma:.3f} mA at {corner}, the greatest of the locked corners, and {chosen.crossing_ma:.3f} mA "
+            f"at the crossing ({crossing['process']}, {crossing['temp']:g} C, {crossing['vdd']:g} V, "
+            f"{crossing['res']} resistors). The greater, at {where}, times 1 + {bias['sigmas']:g} x "
+            f"{bias['spread']:g} gives {budget:.3f} mA against {bias['current_max_ma']:g} mA."]
+
+
 def report(args, arguments, speed, phases, records, front, chosen, limits, bounds):
     pool, single, batch = speed
     lines = [
@@ -101,6 +175,10 @@ def report(args, arguments, speed, phases, records, front, chosen, limits, bound
         best = max(own, key=lambda record: optimise.margin(record.worst, limits))
         lines += [f"### {arrangement}, least normalised margin {optimise.margin(best.worst, limits):+.4f}", ""]
         lines += corner_table(best) + [""]
+    lines += ["## Options drawn", "",
+              "Built candidates of both phases by arrangement, with how many took each option; a candidate "
+              "whose point the bounds refused is not counted.", ""]
+    lines += coverage_table(records, bounds) + [""]
     lines += ["## Pareto front of both phases", "",
               "| Arrangement | NF max (dB) | S21 min (dB) | IDD (mA) | least margin | binding row |", "|---|---|---|---|---|---|"]
     for record in sorted(front, key=lambda record: -optimise.margin(record.worst, limits)):
@@ -115,6 +193,7 @@ def report(args, arguments, speed, phases, records, front, chosen, limits, bound
               f"({optimise.margin(chosen.worst, limits):+.4f}). IIP3 was not run on the front; the ip3 bench "
               "takes about half an hour a corner in its 1 MHz form and no shorter form is built.", ""]
     lines += corner_table(chosen)
+    lines += [""] + current_lines(chosen, bounds)
     lines += ["", "Rows that bind, with their normalised shortfall (positive misses): " + (", ".join(binding) or "none")
               + ".", "", "Variables within 2 % of a bound: " + ("; ".join(near_bounds(bounds, chosen)) or "none") + ".",
               ""]
@@ -133,6 +212,8 @@ def main(argv=None):
     parser.add_argument("--sizing", default=str(optimise.ROOT / "design" / "lna_sizing.toml"))
     parser.add_argument("--report", default=str(optimise.ROOT / "doc" / "sizing_run.md"))
     parser.add_argument("--work", default=str(optimise.ROOT / "build" / "size"))
+    parser.add_argument("--require-coverage", action="store_true",
+                        help="fail unless every arrangement built a candidate with each option on and off")
     args = parser.parse_args(argv)
     arguments = " ".join(sys.argv[1:] if argv is None else argv)
 
@@ -157,7 +238,7 @@ def main(argv=None):
         return 1
 
     work = Path(args.work)
-    limits = optimise.binding_limits()
+    limits = optimise.search_limits(bounds)
     progress = lambda line: print(line, flush=True)  # noqa: E731
     speed = measured_speed(bounds, spec, corner_set, args.jobs, work / "speed", args.seed)
     phases = {}

@@ -73,3 +73,88 @@ def test_size_refuses_bad_arguments(arguments, words, capsys):
 
     assert size.main(arguments) == 1
     assert words in capsys.readouterr().err
+
+
+# the current constraint
+BIAS = {"sigmas": 3.0, "spread": 0.0333}
+
+
+@pytest.mark.parametrize("corner_ma, crossing_ma, current, where", [
+    (3.5, 3.6, 3.6, "crossing"),
+    (3.6, 3.5, 3.6, "hot_lowres"),
+])
+def test_budget_takes_the_greater_current(corner_ma, crossing_ma, current, where):
+    budget, found = optimise.current_budget({"idd_ma": (corner_ma, "hot_lowres")}, crossing_ma, BIAS)
+    assert found == where
+    assert budget == pytest.approx(current * 1.0999)
+
+
+@pytest.mark.parametrize("current, misses", [(3.6370, True), (3.6360, False)])
+def test_budget_just_past_and_within_four_milliamps(current, misses):
+    limits = {"idd_budget": ("idd_budget_ma", "max", 4.0)}
+    worst = {"idd_budget_ma": optimise.current_budget({"idd_ma": (3.0, "tt")}, current, BIAS)}
+    assert (optimise.shortfall(worst, limits)["idd_budget"] > 0) is misses
+
+
+def test_search_limits_add_the_budget_row():
+    from hespeak import bounds
+
+    limits = optimise.search_limits(bounds.load())
+    assert limits["idd_budget"] == ("idd_budget_ma", "max", 4.0)
+    assert limits["idd"] == ("idd_ma", "max", 4.0)
+    assert "idd_budget" in optimise.PENALTY_ROWS
+
+
+def test_crossing_is_the_bounds_crossing():
+    from hespeak import bounds
+
+    assert optimise.crossing_corner(bounds.load()) == optimise.Corner("crossing", "ff", 1.26, 85.0, "bcs", "bcs")
+
+
+def test_crossing_current_needs_its_log(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        optimise.crossing_current(tmp_path)
+
+
+def test_crossing_current_refuses_a_log_without_it(tmp_path):
+    from hespeak.sim import SimError
+
+    (tmp_path / "ngspice.log").write_text("Error: singular matrix\n", encoding="utf-8")
+    with pytest.raises(SimError):
+        optimise.crossing_current(tmp_path)
+
+
+@pytest.fixture(scope="module")
+def operating_points(tmp_path_factory):
+    """The op deck and the rf deck on the committed sizing at tt, and the op deck with a longer reference."""
+    import dataclasses
+
+    from hespeak import spec as specification
+    from hespeak.sim import Job, run_all
+
+    folder = tmp_path_factory.mktemp("op")
+    spec = specification.load()
+    sizing = load(SIZING)
+    longer = dataclasses.replace(sizing, bias=dataclasses.replace(sizing.bias, rs_l_um=sizing.bias.rs_l_um * 1.2))
+    tt = TT["tt"]
+    jobs = []
+    for name, chosen, bench in (("op", sizing, "op"), ("rf", sizing, "rf"), ("longer", longer, "op")):
+        text, files = optimise.rf_deck(chosen, tt, folder / name, spec, bench=bench)
+        jobs.append(Job(name, text, folder / name, files, timeout=300))
+    run_all(jobs, 3)
+    return {job.name: job.folder for job in jobs}, spec
+
+
+def test_operating_point_deck_agrees_with_the_rf_deck(operating_points):
+    folders, spec = operating_points
+    rf = optimise.rf_corner_figures(folders["rf"], TT["tt"], spec)["idd_ma"]
+    assert optimise.crossing_current(folders["op"]) == pytest.approx(rf, rel=1e-4)
+
+
+def test_longer_reference_draws_less_as_the_constant_gm_law_says(operating_points):
+    # The core holds gm near 1/R. In strong inversion that makes the current go as 1/R^2, in
+    # weak inversion as 1/R, and the reference's devices sit between the two.
+    folders, _ = operating_points
+    base = optimise.crossing_current(folders["op"])
+    longer = optimise.crossing_current(folders["longer"])
+    assert 1 / 1.2 ** 2 < longer / base < 1 / 1.2

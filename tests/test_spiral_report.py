@@ -20,3 +20,10 @@ def test_etched_coil_is_reported_at_both_ends_of_the_bracket():
     l12 = text[text.index("### L1,2"):]
     assert "over LBE, oxide kept" not in l12
     assert "Over LBE it would give" in l12
+
+
+def test_makeup_coil_is_reported_where_the_sizing_has_one():
+    text = spiral_report.report(str(Path(__file__).resolve().parent / "cases" / "sizing_options.toml"))
+    assert "### make-up coil" in text
+    assert text.index("### L3,4") < text.index("### make-up coil") < text.index("### L1,2")
+    assert "### make-up coil" not in spiral_report.report("design/lna_sizing.toml")
