@@ -18,6 +18,9 @@ export PYTHON_EXE ?= /opt/eda/bin/python
 
 SIZING := design/lna_sizing.toml
 
+# second sign-off cell: the arrangement and parts that the committed sizing leaves out
+OPTIONS := tests/cases/sizing_options.toml
+
 .PHONY: all netlist layout benches datasheet size size-smoke signoff test review study study-search models spiral-report pex-venv lock fixtures check-lbe clean
 
 all: netlist layout signoff
@@ -37,17 +40,24 @@ pex-venv: $(PEXVENV)/installed
 
 netlist:
 	$(PYTHON) -m hespeak.netlist $(SIZING) cells/lna_core.spice
+	$(PYTHON) -m hespeak.netlist $(OPTIONS) cells/lna_core_options.spice --cell lna_core_options
 
 benches: $(VENV)/installed
-	$(PY) -m hespeak.decks benches
+	$(PY) -m hespeak.decks benches $(SIZING)
 
 # The kit's PCell library writes fixed file names under TMPDIR while it loads, so
-# each layout run gets a folder of its own to keep parallel runs apart.
+# each layout run gets a folder of its own to keep parallel runs apart. The folder is
+# removed whether the run passes or not, and the run's status is kept.
+define draw_cell
+export TMPDIR=$$(mktemp -d -p $(CURDIR)/build/tmp) && \
+$(KLAYOUT) -zz -r hespeak/layout/build.py -rd sizing=$(1) -rd output=build/gds/$(2).gds -rd cell=$(2); \
+status=$$?; rm -rf "$$TMPDIR"; exit $$status
+endef
+
 layout:
 	mkdir -p build/tmp
-	export TMPDIR=$$(mktemp -d -p $(CURDIR)/build/tmp) && \
-	$(KLAYOUT) -zz -r hespeak/layout/build.py -rd sizing=$(SIZING) -rd output=build/gds/lna_core.gds && \
-	rm -rf "$$TMPDIR"
+	$(call draw_cell,$(SIZING),lna_core)
+	$(call draw_cell,$(OPTIONS),lna_core_options)
 
 signoff: netlist layout $(VENV)/installed
 	signoff run signoff/lna.toml
@@ -55,6 +65,7 @@ signoff: netlist layout $(VENV)/installed
 # LBE (substrate etching) under exactly the coils that the sizing marks as etched
 check-lbe: layout $(VENV)/installed
 	$(PY) -m hespeak.checks.lbe $(SIZING) build/gds/lna_core.gds
+	$(PY) -m hespeak.checks.lbe $(OPTIONS) build/gds/lna_core_options.gds
 
 test: $(VENV)/installed $(PEXVENV)/installed
 	KPEX=$(CURDIR)/$(PEXVENV)/bin/kpex $(PY) -m pytest -q tests
@@ -82,7 +93,7 @@ size: $(VENV)/installed
 
 # the same search on a fixed small budget at one corner, into build/smoke; CI runs it
 size-smoke: $(VENV)/installed
-	$(VENV)/bin/hespeak size --trials 8 --population 4 --generations 1 --corners tt \
+	$(VENV)/bin/hespeak size --trials 8 --population 4 --generations 1 --corners tt --require-coverage \
 		--sizing build/smoke/lna_sizing.toml --report build/smoke/sizing_run.md --work build/smoke/work
 	$(PY) -c "from hespeak.sizing import load; load('build/smoke/lna_sizing.toml')"
 

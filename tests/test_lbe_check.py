@@ -15,6 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 COMMITTED = ROOT / "design" / "lna_sizing.toml"
 ETCHED = CASES / "sizing_etched.toml"
 GOOD = CASES / "sizing_good.toml"
+OPTIONS = CASES / "sizing_options.toml"
 GARBLED = CASES / "sizing_garbled.toml"
 
 IND = (27, 0)
@@ -31,11 +32,12 @@ def kit_environment(scratch):
     return environment
 
 
-def build(sizing, output):
+def build(sizing, output, cell="lna_core"):
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"
     result = subprocess.run(
-        [klayout, "-zz", "-r", "hespeak/layout/build.py", "-rd", f"sizing={sizing}", "-rd", f"output={output}"],
+        [klayout, "-zz", "-r", "hespeak/layout/build.py", "-rd", f"sizing={sizing}", "-rd", f"output={output}",
+         "-rd", f"cell={cell}"],
         cwd=ROOT,
         env=kit_environment(Path(output).parent / "tmp"),
         capture_output=True,
@@ -54,6 +56,11 @@ def committed_gds(tmp_path_factory):
 @pytest.fixture(scope="module")
 def etched_gds(tmp_path_factory):
     return build(ETCHED, tmp_path_factory.mktemp("etched") / "lna_core.gds")
+
+
+@pytest.fixture(scope="module")
+def options_gds(tmp_path_factory):
+    return build(OPTIONS, tmp_path_factory.mktemp("options") / "lna_core_options.gds", "lna_core_options")
 
 
 def edited(source, target, edit):
@@ -110,6 +117,22 @@ def test_etched_case_passes(etched_gds):
     assert result.problems == []
     assert result.coils == 3
     assert result.etched == ["l34"]
+
+
+# the make-up coil is a fourth coil, plain beside the etched input coil
+def test_options_cell_passes(options_gds):
+    result = check(OPTIONS, options_gds)
+
+    assert result.problems == []
+    assert result.coils == 4
+    assert result.etched == ["l34"]
+
+
+def test_options_cell_without_lbe_fails(options_gds, tmp_path):
+    found = problems(OPTIONS, edited(options_gds, tmp_path / "no_lbe.gds", drop_lbe))
+
+    assert len(found) == 1
+    assert "l34 is etched in the sizing, but" in found[0]
 
 
 def test_drawn_lbe_area_is_the_ind_octagon(etched_gds):

@@ -13,13 +13,20 @@ from hespeak.sizing import SizingError, load  # noqa: E402
 def main():
     sizing_path = globals().get("sizing", "design/lna_sizing.toml")
     output = pathlib.Path(globals().get("output", "build/gds/lna_core.gds"))
+    cell = globals().get("cell", "lna_core")
     try:
         sizing = load(sizing_path)
     except SizingError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+    try:
+        canvas = draw(sizing, cell)
+    except ValueError as error:
+        print(f"error: {sizing_path}: {error}", file=sys.stderr)
+        sys.exit(1)
     output.parent.mkdir(parents=True, exist_ok=True)
-    draw(sizing).write(output)
+    canvas.write(output)
     print(f"wrote {output}")
 
 

@@ -17,7 +17,6 @@ CONT = (6, 0)
 # and everything under those is placed from the sizes.
 COIL_ROW_Y = 120.0
 COIL_GAP = 4.0
-M1_GAP = 1.0
 TAP_ROW_Y = COIL_ROW_Y - 7.0
 CAP_TOP_Y = COIL_ROW_Y - 8.0
 DEVICE_Y = COIL_ROW_Y - 38.0
@@ -191,20 +190,39 @@ def strip_under(plate):
     return db.DBox(plate.right - 5.0, plate.bottom, plate.right - 1.0, plate.bottom)
 
 
-def draw(sizing):
-    if sizing.arrangement not in ("paper order", "input autotransformer"):
+# Only the lead's own metal may reach into the coil's IND outline. The kit's LVS takes a coil's
+# width and turns from the TopMetal2 inside IND, so a TopMetal2 landing on a TopMetal1 lead there
+# reads as a one-micron winding.
+def lead_down(canvas, level, lead, bottom, to_level):
+    """A coil lead carried down to bottom on to_level, through TopVia2 under the outline if need be."""
+    if level == to_level:
+        canvas.metal(level, lead.left, bottom, lead.right, COIL_ROW_Y + 1.0)
+        return
+    canvas.metal(level, lead.left, COIL_ROW_Y - 5.0, lead.right, COIL_ROW_Y + 1.0)
+    canvas.metal(to_level, lead.left, bottom, lead.right, COIL_ROW_Y)
+    tm2_to_tm1(canvas, lead.left, COIL_ROW_Y - 5.0, lead.right, COIL_ROW_Y)
+
+
+DRAWN_ARRANGEMENTS = ("paper order", "gate on tap", "input autotransformer")
+
+
+def draw(sizing, cell="lna_core"):
+    if sizing.arrangement not in DRAWN_ARRANGEMENTS:
         raise ValueError(f"the layout cannot draw the {sizing.arrangement} arrangement yet")
     autotransformer = sizing.arrangement == "input autotransformer"
+    gate_on_tap = sizing.arrangement == "gate on tap"
     if sizing.ctap is not None and not autotransformer:
         raise ValueError("the layout draws a centre-tap capacitor only in the input autotransformer")
-    canvas = Canvas("lna_core")
+    canvas = Canvas(cell)
 
-    # coil row
+    # coil row, the make-up coil between the input and output coils
     left = 0.0
     if autotransformer:
         pad_coil, right = place_coil(canvas, "inductor2", sizing.lpad, left)
         left = right + COIL_GAP
     l34, right = place_coil(canvas, "inductor3", sizing.l34, left)
+    if sizing.lm is not None:
+        makeup, right = place_coil(canvas, "inductor2", sizing.lm, right + COIL_GAP)
     l12, right = place_coil(canvas, "inductor3", sizing.l12, right + COIL_GAP)
     ll, right = place_coil(canvas, "inductor2", sizing.ll, right + COIL_GAP)
     input_leads = coil_terminals(canvas, l34)
@@ -235,19 +253,21 @@ def draw(sizing):
         canvas.metal(6, rfin.left, RFIN_Y, rfin.right, lead_top)
     canvas.label(6, "RFIN", rfin.left, RFIN_Y, rfin.right, RFIN_Y + 4.0)
 
-    # gate blocking capacitor under the input coil's far lead, growing away from RFIN
-    nin = input_leads["LB"][1]
-    cb_top, cb_bottom = mim(canvas, sizing.cb, nin.left - 2.0, CAP_TOP_Y - sizing.cb.l_um)
-    canvas.metal(6, nin.left, cb_top.top - 2.0, nin.right, lead_top)
+    # One input capacitor sits under the input coil's far lead, growing away from RFIN, and the
+    # other hangs from its centre tap. Gate on tap swaps them: the gate is fed from the tap.
+    far_mim, tap_mim = (sizing.cf, sizing.cb) if gate_on_tap else (sizing.cb, sizing.cf)
+    far = input_leads["LB"][1]
+    far_top, far_bottom = mim(canvas, far_mim, far.left - 2.0, CAP_TOP_Y - far_mim.l_um)
+    canvas.metal(6, far.left, far_top.top - 2.0, far.right, lead_top)
 
-    # feedback DC block, its top plate on the input coil's centre tap
     tap = input_leads["LC"][1]
-    cf_top, cf_bottom = mim(canvas, sizing.cf, cb_bottom.right + 3.6, TAP_ROW_Y - 4.0 - sizing.cf.l_um)
-    tab_centre = cf_top.center().x
+    tap_top, tap_bottom = mim(canvas, tap_mim, far_bottom.right + 3.6, TAP_ROW_Y - 4.0 - tap_mim.l_um)
+    tab_centre = tap_top.center().x
     canvas.metal(7, tap.left, TAP_ROW_Y, tap.right, lead_top)
     canvas.metal(7, tap.left, TAP_ROW_Y, tab_centre + 5.0, TAP_ROW_Y + 4.0)
-    canvas.metal(6, tab_centre - 5.0, cf_top.top - 1.0, tab_centre + 5.0, TAP_ROW_Y + 4.0)
+    canvas.metal(6, tab_centre - 5.0, tap_top.top - 1.0, tab_centre + 5.0, TAP_ROW_Y + 4.0)
     tm2_to_tm1(canvas, tab_centre - 5.0, TAP_ROW_Y, tab_centre + 5.0, TAP_ROW_Y + 4.0)
+    cb_bottom, cf_bottom = (tap_bottom, far_bottom) if gate_on_tap else (far_bottom, tap_bottom)
 
     # pad coil onto the same tap row, over the input coil's grounded lead, and the
     # centre-tap capacitor hung from that row between the two coils
@@ -266,54 +286,63 @@ def draw(sizing):
             tm2_to_tm1(canvas, ctap_tab - 3.0, TAP_ROW_Y, ctap_tab + 3.0, TAP_ROW_Y + 4.0)
             grounded.append(strip_under(ctap_bottom))
 
-    # cascode pair, M2's drain under the output coil's first lead
-    drain_lead = output_leads["LA"][1]
+    # M2's drain lands on the make-up coil when there is one, and on the output coil otherwise
+    if sizing.lm is not None:
+        makeup_leads = coil_terminals(canvas, makeup)
+        drain_level, drain_lead = makeup_leads["LA"]
+    else:
+        drain_level, drain_lead = output_leads["LA"]
+
+    # cascode pair, M2's drain under that lead
     m2 = Rfnmos(canvas, sizing.m2, 0.0, DEVICE_Y)
     m2_x = snap(drain_lead.center().x - (m2.drain_bar[0] + m2.drain_bar[1]) / 2)
     m2.instance.delete()
     m2 = Rfnmos(canvas, sizing.m2, m2_x, DEVICE_Y)
 
-    # M1 as a row of repeated instances inside one ring, the first one leftmost
+    # M1 left of M2 inside the ptap ring
     probe = Rfnmos(canvas, sizing.m1, 0.0, DEVICE_Y)
     m1_width, m1_height = probe.width, probe.height
     probe.instance.delete()
-    count = sizing.m1.count
-    m1_x = snap(m2_x - 0.5 - 2.0 - count * m1_width - (count - 1) * M1_GAP)
-    m1s = [Rfnmos(canvas, sizing.m1, snap(m1_x + index * (m1_width + M1_GAP)), DEVICE_Y) for index in range(count)]
-    m1_right = m1s[-1].x + m1_width
-    ring = guard_ring(canvas, m1_x - 1.0, DEVICE_Y - 1.0, m1_right + 1.0, DEVICE_Y + m1_height + 1.0)
-    if cf_bottom.right + 10.0 > ring.left:
+    m1_x = snap(m2_x - 0.5 - 2.0 - m1_width)
+    m1 = Rfnmos(canvas, sizing.m1, m1_x, DEVICE_Y)
+    ring = guard_ring(canvas, m1_x - 1.0, DEVICE_Y - 1.0, m1_x + m1_width + 1.0, DEVICE_Y + m1_height + 1.0)
+    if max(cb_bottom.right, cf_bottom.right) + 10.0 > ring.left:
         raise ValueError("the input capacitors reach the cascode pair; the coil row must be spread")
 
-    # PCell guard ring ties, each M1 from below and M2 from its left
+    # PCell guard ring ties, M1 from below and M2 from its left
     # Keep these on Metal2. A Metal1 tie makes a PCell ring part of the outer ring's polygon, and
     # the kit's LVS (KLayout 0.30) can split that polygon with the PCell ring's hole filled in,
     # which shorts the transistor's gate and drain to VSS.
-    for m1 in m1s:
-        m1.tie_below(ring.bottom, ring.bottom + 1.0)
+    m1.tie_below(ring.bottom, ring.bottom + 1.0)
     m2.tie_left(ring.right - 1.0, ring.right)
 
-    # M1 sources to ground, M1 drains to M2's source
+    # M1 source to ground, M1 drain to M2's source
     link_bottom, link_top = DEVICE_Y + 6.6, DEVICE_Y + 7.2
-    for m1 in m1s:
-        m1.source(m1.strip(m1.ng)[1])
-        m1.source_to_ring()
-        m1.drain(link_top)
+    m1.source(m1.strip(m1.ng)[1])
+    m1.source_to_ring()
+    m1.drain(link_top)
     m2.source(link_top)
-    canvas.metal(3, m1s[0].drain_bar[0], link_bottom, m2.source_bar[1], link_top)
+    canvas.metal(3, m1.drain_bar[0], link_bottom, m2.source_bar[1], link_top)
 
-    # M2 drain up to the output coil
+    # M2 drain up to its coil lead, which a one-turn make-up coil has on TopMetal2
     stack_left, stack_right = drain_lead.center().x - 1.0, drain_lead.center().x + 1.0
     m2.drain(DEVICE_Y + 8.6)
     canvas.stack(3, 6, stack_left, DEVICE_Y + 6.6, stack_right, DEVICE_Y + 8.6)
-    canvas.metal(6, drain_lead.left, DEVICE_Y + 6.6, drain_lead.right, lead_top)
+    lead_down(canvas, drain_level, drain_lead, DEVICE_Y + 6.6, 6)
+
+    # make-up coil's far lead across to the output coil's first lead on the tap row
+    if sizing.lm is not None:
+        makeup_out_level, makeup_out = makeup_leads["LB"]
+        output_in_level, output_in = output_leads["LA"]
+        lead_down(canvas, makeup_out_level, makeup_out, TAP_ROW_Y, 7)
+        lead_down(canvas, output_in_level, output_in, TAP_ROW_Y, 7)
+        canvas.metal(7, makeup_out.left, TAP_ROW_Y, output_in.right, TAP_ROW_Y + 4.0)
 
     # M1 gate net (G1) on Metal5 under the input capacitors and the ring
     g1_y = snap(min(cb_bottom.bottom, cf_bottom.bottom, ring.bottom) - 8.0)
-    for m1 in m1s:
-        m1.gate(4.0, 6.0, g1_y - 1.8)
-        canvas.stack(2, 5, m1.x + 3.5, g1_y - 0.5, m1.x + 6.5, g1_y + 2.5)
-    canvas.metal(5, cb_bottom.right - 6.0, g1_y, m1s[-1].x + 6.5, g1_y + 2.0)
+    m1.gate(4.0, 6.0, g1_y - 1.8)
+    canvas.stack(2, 5, m1_x + 3.5, g1_y - 0.5, m1_x + 6.5, g1_y + 2.5)
+    canvas.metal(5, cb_bottom.right - 6.0, g1_y, m1_x + 6.5, g1_y + 2.0)
     canvas.metal(5, cb_bottom.right - 6.0, g1_y, cb_bottom.right - 2.0, cb_bottom.bottom + 0.5)
 
     # bias feed below the gate stack
@@ -387,13 +416,17 @@ def draw(sizing):
     damp_bottom, damp_top = resistor(canvas, "rppd", sizing.rdec, bank_left + 2.0, damp_y - 6.0 - sizing.rdec.l_um)
     canvas.stack(1, 5, damp_top.left, damp_top.bottom, damp_top.right, damp_y + 3.0)
 
+    # undamped bypass capacitor right of the bank, its bottom plate straight to the rail
+    bypass_top, bypass_bottom = mim(canvas, sizing.cbyp, bank_right + 6.0, TAP_ROW_Y - 4.0 - sizing.cbyp.l_um)
+    grounded.append(strip_under(bypass_bottom))
+
     # VSS rail of substrate ties along the bottom
     rail_y = snap(min(nrf_y, damp_bottom.bottom, vb_bottom, rfout_bottom) - 8.0)
     rail_left = snap(min([ring.left - 1.0] + [strip.left - 1.0 for strip in grounded]))
     if autotransformer:
         ground = input_leads["LA"][1]
         rail_left = snap(min(rail_left, ground.left - 2.0))
-    ptap(canvas, rail_left, rail_y, snap(bank_right + 2.0 - rail_left), 2.0)
+    ptap(canvas, rail_left, rail_y, snap(bypass_bottom.right + 2.0 - rail_left), 2.0)
     canvas.metal(1, ring.left, rail_y + 1.0, ring.left + 1.0, ring.bottom + 0.5)
     canvas.metal(1, damp_bottom.left, rail_y + 1.0, damp_bottom.right, damp_bottom.top)
     canvas.label(1, "VSS", rail_left + 0.5, rail_y + 0.3, rail_left + 3.0, rail_y + 1.7)
@@ -408,12 +441,12 @@ def draw(sizing):
 
     # VDD bus on TopMetal2: peaking coil, every decoupling capacitor and M2's gate
     bus_bottom, bus_top = rail_y - 10.0, rail_y - 5.0
-    bus_right = max(supply.right, bank[-1][0].center().x + 2.5)
+    bus_right = max(supply.right, bypass_top.center().x + 2.5)
     canvas.metal(7, m2_x + 2.5, bus_bottom, bus_right, bus_top)
     canvas.metal(6, supply.left, bus_bottom, supply.right, lead_top)
     canvas.cuts(6, supply.left, bus_bottom, supply.right, bus_top)
     canvas.label(6, "VDD", supply.left, bus_top + 2.0, supply.right, bus_top + 5.0)
-    for top_plate, bottom_plate in bank:
+    for top_plate, bottom_plate in bank + [(bypass_top, bypass_bottom)]:
         centre = top_plate.center().x
         canvas.metal(6, centre - 2.5, bus_bottom, centre + 2.5, top_plate.bottom + 1.0)
         canvas.cuts(6, centre - 2.5, bus_bottom, centre + 2.5, bus_top)
