@@ -55,7 +55,7 @@ RPPD_SEED = 77
 RAMPS = (10e-6, 10e-3)
 
 # M1 instance counts for the budget at the same total width
-SPLITS = (2, 3, 4, 5, 6)
+SPLITS = (1, 2, 3, 4, 5, 6)
 
 
 class StudyError(Exception):
@@ -74,7 +74,6 @@ def read_sizing():
 
 SIZING = read_sizing()
 M1, M2 = SIZING.m1, SIZING.m2
-M1_NAMES = lna.m1_names(SIZING)
 STACK = "\n".join(line for line in render(SIZING).splitlines() if line.startswith(("XRB", "XM1", "XM2")))
 
 
@@ -82,12 +81,12 @@ def probe(owner, kind, quantity):
     return f"@n.{owner.lower()}.nsg13_lv_{kind}[{quantity}]"
 
 
-def m1_sum(quantity):
-    return " + ".join(probe(name, "nmos", quantity) for name in M1_NAMES)
+def m1_probe(quantity):
+    return probe(lna.M1_NAME, "nmos", quantity)
 
 
 def describe_stack():
-    return (f"M1 {M1.count} x {M1.w_um:g}u/{M1.l_um:g}u ng={M1.ng}, "
+    return (f"M1 {M1.w_um:g}u/{M1.l_um:g}u ng={M1.ng}, "
             f"M2 {M2.w_um:g}u/{M2.l_um:g}u ng={M2.ng}, rfmode=1")
 
 
@@ -242,9 +241,10 @@ class Circuit:
     def without_startup(self):
         return "\n".join(line for line in self.text.splitlines() if not is_startup(line)) + "\n"
 
-    def guess(self, vdd):
+    def guess(self, vdd, prefix=""):
         """Nodeset values near the on state, a starting point for the .op only."""
-        return " ".join(["v(vb)=0.6", "v(g1)=0.6"] + [f"v(xref.{node})={vdd - 0.6:.3g}" for node in self.pmos_gates])
+        return " ".join([f"v({prefix}vb)=0.6", f"v({prefix}g1)=0.6"]
+                        + [f"v({prefix}xref.{node})={vdd - 0.6:.3g}" for node in self.pmos_gates])
 
     def start(self, values):
         """Nodeset values at a solved operating point, so that small changes converge from there."""
@@ -357,8 +357,10 @@ OPTIONS = (
 
 
 def chosen(circuit):
-    """cgm_ref.spice's family, replica fingers as long and as wide as M1's on the layout grid."""
-    finger = round(M1.w_um / M1.ng / LAYOUT_GRID_UM) * LAYOUT_GRID_UM
+    """cgm_ref.spice's family, replica fingers as long as M1's and as wide as the reference's."""
+    # The replica keeps the 6.67 um finger of the first attempt's M1 (40.02 um over six fingers),
+    # which no longer matches M1's own finger, so its width comes from the reference.
+    finger = round(circuit.replica[0].w * 1e6 / LAYOUT_GRID_UM) * LAYOUT_GRID_UM
     return Design(f"4 x {M1.l_um:g} in series", M1.l_um * 1e-6, 4, finger * 1e-6, 5, 6,
                   si_value(circuit.resistor.params["l"]), 4e-6, tune="resistor")
 
@@ -416,7 +418,7 @@ def op_bench(case, corner, circuit):
     lines += [f"print {name}" for name in names]
 
     deck = fill("bias_op.cir", **corner_values(corner), stack=STACK, guess=circuit.guess(corner.vdd),
-                m1_current=m1_sum("ids"), m1_gm=m1_sum("gm"), m1_first=M1_NAMES[0], core_current=core,
+                m1_current=m1_probe("ids"), m1_gm=m1_probe("gm"), m1_vdsat=m1_probe("vdss"), core_current=core,
                 probes="\n".join(lines))
     return Job(case, deck, BUILD / case, {"cgm_ref.spice": circuit.text}), read_figures(OP_NAMES + names)
 
@@ -451,11 +453,11 @@ def shift_bench(circuit, tt, prefix=""):
     def shifted(key, moves, restore):
         for direction, move in zip(("up", "down"), moves):
             name = f"shift_{key}_{direction}"
-            lines.extend(move + ["op", f"let {name} = {m1_sum('ids')}", f"print {name}"] + restore)
+            lines.extend(move + ["op", f"let {name} = {m1_probe('ids')}", f"print {name}"] + restore)
             names.append(name)
 
     devices = [(group.name, group.kind, ["xref." + member for member in group.members]) for group in circuit.groups]
-    devices += [("XM1", "nmos", M1_NAMES), ("XM2", "nmos", ["xm2"])]
+    devices += [("XM1", "nmos", [lna.M1_NAME]), ("XM2", "nmos", ["xm2"])]
     for name, kind, owners in devices:
         moves = [[f"alter {probe(owner, kind, 'delvto')} = {sign * VT_SHIFT:g}" for owner in owners]
                  for sign in (1, -1)]
@@ -465,7 +467,7 @@ def shift_bench(circuit, tt, prefix=""):
             [[f"alter {owner} = {RESISTOR_STEP}"], [f"alter {owner} = {1 / RESISTOR_STEP}"]],
             [f"alter {owner} = 1"])
 
-    deck = fill("bias_sens.cir", stack=STACK, m1_current=m1_sum("ids"), guess=circuit.start(tt),
+    deck = fill("bias_sens.cir", stack=STACK, m1_current=m1_probe("ids"), guess=circuit.start(tt),
                 shifts="\n".join(lines))
     return Job(case, deck, BUILD / case, {"cgm_ref.spice": circuit.text}), read_figures(["i_nominal"] + names)
 
@@ -520,16 +522,28 @@ def device_bench(devices, case="device_tt"):
 
 
 def rppd_bench(resistor, case="rppd_mc"):
-    deck = fill("rppd_mc.cir", width=resistor.params["w"], length=resistor.params["l"],
-                seed=RPPD_SEED, samples=RPPD_SAMPLES)
-    return Job(case, deck, BUILD / case), read_figures(["average", "relative"])
+    size = f"w={resistor.params['w']} l={resistor.params['l']} b=0"
+    copies, probes = [], []
+    for index in range(RPPD_SAMPLES):
+        copies += [f"XRS{index} top sense{index} 0 rppd {size}", f"VS{index} sense{index} 0 dc 0"]
+        probes.append(f"let conductance[{index}] = i(VS{index})")
+    deck = fill("rppd_mc.cir", samples=RPPD_SAMPLES, copies="\n".join(copies), probes="\n".join(probes))
+    return Job(case, deck, BUILD / case, seed=RPPD_SEED), read_figures(["average", "relative"])
 
 
 def mc_bench(run, circuit):
-    deck = fill("bias_mc.cir", stack=STACK, seed=MC_SEED + run, samples=MC_RUN_SAMPLES,
-                guess=circuit.guess(CORNERS["tt"].vdd), current=m1_sum("ids"),
-                draw=probe(M1_NAMES[0], "nmos", "delvto"),
-                replica_draw=probe("xref." + circuit.replica_top.members[0], "nmos", "delvto"))
+    replica = "xref." + circuit.replica_top.members[0]
+    copies, guesses, probes = [], [], []
+    for index in range(MC_RUN_SAMPLES):
+        copy = f"xs{index}"
+        copies.append(f"XS{index} supply sample")
+        guesses.append(circuit.guess(CORNERS["tt"].vdd, prefix=f"{copy}."))
+        probes += [f"let current[{index}] = {probe(f'{copy}.{lna.M1_NAME}', 'nmos', 'ids')}",
+                   f"let total[{index}] = i(v.{copy}.vsample)",
+                   f"let draw[{index}] = {probe(f'{copy}.{lna.M1_NAME}', 'nmos', 'delvto')}",
+                   f"let replica[{index}] = {probe(f'{copy}.{replica}', 'nmos', 'delvto')}"]
+    deck = fill("bias_mc.cir", stack=STACK, samples=MC_RUN_SAMPLES, copies="\n".join(copies),
+                guess=" ".join(guesses), probes="\n".join(probes))
 
     def read(folder, log):
         data = columns(folder / "mc.txt", 5)
@@ -538,7 +552,7 @@ def mc_bench(run, circuit):
         return data[:, 1:]
 
     case = f"mc_{run}"
-    return Job(case, deck, BUILD / case, {"cgm_ref.spice": circuit.text}), read
+    return Job(case, deck, BUILD / case, {"cgm_ref.spice": circuit.text}, seed=MC_SEED + run), read
 
 
 # budget
@@ -567,7 +581,7 @@ def mismatch_budget(circuit, tt, shifts, sens, rppd):
     gm_id["XM1"] = tt["g_m1"] / tt["i_m1"]
     gm_id["XM2"] = sens["gmid_xm2"]
     sizes = {group.name: (group.kind, group.w, group.l, group.count) for group in circuit.budget_groups}
-    sizes["XM1"] = ("nmos", M1.w_um * 1e-6, M1.l_um * 1e-6, M1.count)
+    sizes["XM1"] = ("nmos", M1.w_um * 1e-6, M1.l_um * 1e-6, 1)
     sizes["XM2"] = ("nmos", M2.w_um * 1e-6, M2.l_um * 1e-6, 1)
 
     entries, rows = [], []
@@ -627,8 +641,7 @@ def report_area(circuit):
 
 def report_corners(circuit, ops, misses):
     print(f"Corners: LNA stack ({describe_stack()}) biased from {REFERENCE.name}")
-    print(f"  VDsat1 is {probe(M1_NAMES[0], 'nmos', 'vdss')}, gm is the sum over M1's {M1.count} instances, "
-          f"ref is the whole bias chain")
+    print(f"  VDsat1 is {m1_probe('vdss')}, gm is M1's, ref is the whole bias chain")
     replica = circuit.replica_top
     tt = ops["tt"]
     rows = []
@@ -730,7 +743,7 @@ def report_budget(circuit, budget, misses):
 
     result = budget.result
     by_device = result.by_device()
-    print(f"Mismatch budget of M1's current at tt, M1 as {M1.count} instances (sigma/mean in %, "
+    print(f"Mismatch budget of M1's current at tt, M1 as one device of {M1.ng} fingers (sigma/mean in %, "
           f"a minus sign means the device moves M1's current against its own)")
     sources = mismatch.SOURCES + ("resistance",)
     rows = []
@@ -750,12 +763,11 @@ def report_budget(circuit, budget, misses):
 
     m1 = next(entry for entry in budget.entries if entry.name == "XM1")
     others = [entry for entry in budget.entries if entry.name != "XM1"]
-    whole = replace(m1, w=m1.w * m1.count, count=1)
-    print(f"M1 as {SPLITS[0]} to {SPLITS[-1]} instances of the same {whole.w * 1e6:g} um "
+    print(f"M1 drawn as {SPLITS[0]} to {SPLITS[-1]} instances of the same {m1.w * 1e6:g} um "
           f"(gm/Id and sensitivities kept)")
     rows = []
     for parts in SPLITS:
-        entry = mismatch.split(whole, parts)
+        entry = mismatch.split(m1, parts)
         split = mismatch.budget(others + [entry])
         rows.append((parts, entry.w * 1e6, split.total * 100, split.by_device()["XM1"] * 100,
                      "yes" if split.meets else "no"))
@@ -785,11 +797,11 @@ def report_mc(budget, data, misses):
     kit_draw = mismatch.KIT["nmos"].avt / math.sqrt(M1.w_um * M1.l_um * 1e-12)
     draw_sigma = draws.std(ddof=1)
     ratio = sigma / predicted
-    table(("M1 instances", "M1 mean mA", "sigma/mean %", "95 % interval %", "budget %", "MC/budget",
+    table(("M1 mean mA", "sigma/mean %", "95 % interval %", "budget %", "MC/budget",
            "total mean mA", "total sigma %", "M1 VT draw mV", "kit mV"),
-          [(M1.count, mean * 1e3, sigma * 100, f"{low * 100:.2f} to {high * 100:.2f}", predicted * 100, ratio,
+          [(mean * 1e3, sigma * 100, f"{low * 100:.2f} to {high * 100:.2f}", predicted * 100, ratio,
             totals.mean() * 1e3, totals.std(ddof=1) / totals.mean() * 100, draw_sigma * 1e3, kit_draw * 1e3)],
-          ("{}", "{:.4f}", "{:.2f}", "{}", "{:.2f}", "{:.3f}", "{:.4f}", "{:.2f}", "{:.3f}", "{:.3f}"))
+          ("{:.4f}", "{:.2f}", "{}", "{:.2f}", "{:.3f}", "{:.4f}", "{:.2f}", "{:.3f}", "{:.3f}"))
     inside = low <= predicted <= high
     print(f"  the budget's {predicted * 100:.2f} % lies {'inside' if inside else 'outside'} the 95 % interval; "
           f"every sample drew anew ({samples} distinct draws of M1's and the replica's VT)")

@@ -1,15 +1,21 @@
-cgm_ref and LNA stack, mismatch draws at tt, seed $seed
+cgm_ref and LNA stack, mismatch draws at tt, $samples samples
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
 .lib cornerCAP.lib cap_typ
 .include cgm_ref.spice
 .temp 27
 
-VDD vdd 0 dc 1.2
+* one sample, with its own supply branch
+.subckt sample SUPPLY
+VSAMPLE SUPPLY vdd dc 0
 XREF vb vdd 0 cgm_ref
 VSS vss 0 dc 0
 $stack
 RLOAD d2 vdd 3
+.ends sample
+
+VDD supply 0 dc 1.2
+$copies
 
 * A guess for VB and the PMOS gates keeps the first Newton steps from leaving internal
 * gate nodes singular, which ngspice would only get past with gmin or source stepping.
@@ -19,30 +25,22 @@ RLOAD d2 vdd 3
 * every .op is solved to 1e-6.
 .options reltol=1e-6
 
-* A set rndseed inside .control comes after the netlist has been read, so setseed
-* seeds the generator instead. Each reset reads the netlist again and draws every
-* agauss anew. The vectors start at zero, so a sample left out shows as a repeat.
+* The runner's .option seed puts the generator back to the job's seed at every reset, so
+* a loop of resets would draw one sample over and over. The samples are copies of one
+* circuit instead, each drawn once as the netlist is read, and one .op solves them all.
 .control
 set num_threads=1
-setseed $seed
 let samples = $samples
 let current = 0 * vector(samples)
 let total = 0 * vector(samples)
 let draw = 0 * vector(samples)
 let replica = 0 * vector(samples)
-let index = 0
-dowhile index < samples
-  reset
-  op
-  let current[index] = $current
-  let total[index] = -i(VDD)
-  let draw[index] = $draw
-  let replica[index] = $replica_draw
-  let index = index + 1
-end
+op
+$probes
 
 * wrdata takes the scale of the current plot, so the samples are copied into a
-* plot of their own whose scale is the sample number
+* plot of their own whose scale is the sample number. The vectors start at zero and
+* are made before the .op, so they outlive its plot and a sample left out shows as a repeat.
 setplot new
 let sample = vector(samples)
 setscale sample

@@ -32,7 +32,7 @@ let i_reference = i(VREF)
 let i_stack = i(VSTACK)
 let i_m1 = $m1_current
 let g_m1 = $m1_gm
-let v_dsat1 = @n.$m1_first.nsg13_lv_nmos[vdss]
+let v_dsat1 = $m1_vdsat
 let v_b = v(vb)
 let v_g1 = v(g1)
 let v_ds1 = v(d1)

@@ -40,8 +40,9 @@ XPO5 VB gp VDD VDD sg13_lv_pmos w=40u l=5u ng=4
 XPO6 VB gp VDD VDD sg13_lv_pmos w=40u l=5u ng=4
 
 * replica of M1 and its cascode
-* The replica is four levels of 0.13 um segments in series, each level five fingers
-* as wide as M1's. A stack of M1's own segments keeps the threshold M1 has at 0.13 um
+* The replica is four levels of 0.13 um segments in series, each level five 6.67 um fingers,
+* drawn when M1 was three instances of 5.9 um fingers; M1 is now one device of 17.8 um
+* fingers. A stack of 0.13 um segments keeps the threshold M1 has at that length
 * and follows M1 over temperature and process, where one long device did not, at about
 * a fifth of M1's current density. M1's rfmode=1 card adds only gate and substrate
 * resistors and charge terms to the same DC model, so the replica uses rfmode=0.

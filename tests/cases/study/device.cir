@@ -4,7 +4,7 @@ lna_core input device at the study bias, ${corner}
 .lib cornerCAP.lib cap_${cap}
 .include cgm_ref.spice
 
-* M1 instances under the cascode, gate fed from the reference, small-signal drive on the gate
+* M1 under the cascode, gate fed from the reference, small-signal drive on the gate
 VSUP VDD 0 dc ${vdd}
 XREF VB VDD 0 cgm_ref
 RB VB G1 1meg

@@ -11,6 +11,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path.insert(0, str(ROOT))
 
+from hespeak import decks  # noqa: E402
 from hespeak.headroom import Headroom  # noqa: E402
 from hespeak.measure import (  # noqa: E402
     band_greatest,
@@ -81,7 +82,7 @@ def plan():
 
 def study_cell(sizing):
     """The block netlist with each coil's target L, Q and k handed to the stand-ins."""
-    targets = {"XL34": sizing.l34, "XL12": sizing.l12, "XLL": sizing.ll, "XLPAD": sizing.lpad}
+    targets = {"XL34": sizing.l34, "XL12": sizing.l12, "XLL": sizing.ll, "XLPAD": sizing.lpad, "XLM": sizing.lm}
     lines = []
     for line in render(sizing).splitlines():
         name = line.split()[0] if line.strip() else ""
@@ -94,27 +95,25 @@ def study_cell(sizing):
     return "\n".join(lines) + "\n"
 
 
-def m1_names(sizing):
-    return [line.split()[0].lower() for line in render(sizing).splitlines() if line.startswith("XM1")]
+# M1's instance in the cell netlist
+M1_NAME = "xm1"
 
 
 def rf_job(sizing, corner, folder, model_coils=False):
     """With model_coils the cell keeps its kit coils and the own spiral model stands in for them."""
     bench = plan()
-    devices = [f"@n.x1.{name}.nsg13_lv_nmos" for name in m1_names(sizing)]
+    device = f"@n.x1.{M1_NAME}.nsg13_lv_nmos"
     deck = Template((HERE / "rf.cir").read_text(encoding="utf-8")).substitute(
         corner=corner.name, process=corner.process, res=corner.res, cap=corner.cap,
         vdd=f"{corner.vdd:g}", temp=f"{corner.temp:g}", z0=f"{bench.z0_ohm:g}",
-        id1=" + ".join(f"{device}[ids]" for device in devices),
-        gm1=" + ".join(f"{device}[gm]" for device in devices),
-        vdsat1=f"{devices[0]}[vdss]",
+        id1=f"{device}[ids]", gm1=f"{device}[gm]", vdsat1=f"{device}[vdss]",
         sp_points=SP_POINTS, sp_start=f"{bench.stability_hz[0]:g}", sp_stop=f"{bench.stability_hz[1]:g}",
         noise_points=NOISE_POINTS, noise_start=f"{bench.band_hz[0]:g}", noise_stop=f"{bench.band_hz[1]:g}",
     )
     coils = ROOT / "models" / "inductors.spice" if model_coils else HERE / "coils.spice"
     files = {
         "coils.spice": coils.read_text(encoding="utf-8"),
-        "cgm_ref.spice": (HERE / "cgm_ref.spice").read_text(encoding="utf-8"),
+        "cgm_ref.spice": decks.reference(sizing.bias),
         "lna_core.spice": render(sizing) if model_coils else study_cell(sizing),
     }
     return Job(f"rf {corner.name}", deck, folder, files, timeout=300)

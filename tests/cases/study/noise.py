@@ -1,7 +1,6 @@
 """Noise contributions of the committed lna_core sizing on the ideal-coil rf bench, by device."""
 
 import math
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -32,13 +31,13 @@ def read_raw(path):
 
 
 def device_of(name):
-    """Group of a per-device noise vector: onoise_n.x1.xm1b.nsg13_lv_nmos -> XM1."""
+    """Group of a per-device noise vector: onoise_n.x1.xm1.nsg13_lv_nmos -> XM1."""
     parts = name[len("onoise_"):].split(".")
     if len(parts) < 3:
         return None
     if parts[1] == "xref":
         return "bias reference"
-    return re.sub(r"^(XM1)[A-Z]$", r"\1", parts[2].upper())
+    return parts[2].upper()
 
 
 def main(argv=None):

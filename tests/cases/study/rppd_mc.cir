@@ -1,24 +1,18 @@
-rppd of the reference alone, mismatch draws at tt
+rppd of the reference alone, mismatch draws at tt, $samples samples
 .lib cornerRES.lib res_typ_mismatch
 .temp 27
 
+* every copy is a draw of its own, each returned to ground through its own probe
 VR top 0 dc 1
-XRS top 0 0 rppd w=$width l=$length b=0
+$copies
 
-* seeded as in bias_mc.cir
 .control
 set num_threads=1
 set numdgt=10
-setseed $seed
+op
 let samples = $samples
-let index = 0
-let conductance = vector(samples)
-dowhile index < samples
-  reset
-  op
-  let conductance[index] = -i(VR)
-  let index = index + 1
-end
+let conductance = 0 * vector(samples)
+$probes
 let average = mean(conductance)
 let spread = sqrt(mean((conductance - average)^2) * samples / (samples - 1))
 let relative = spread / average

@@ -25,7 +25,7 @@ import lna  # noqa: E402
 
 from hespeak.headroom import MARGIN_MIN_V  # noqa: E402
 from hespeak.sim import SimError, run  # noqa: E402
-from hespeak.sizing import CMIM_PF_PER_UM2, Mim, MimBank, Mos, MosArray, Resistor, Sizing  # noqa: E402
+from hespeak.sizing import CMIM_PF_PER_UM2, Bias, Mim, MimBank, Mos, Resistor, Sizing  # noqa: E402
 from hespeak.sizing import Coil, TappedCoil  # noqa: E402
 
 SEARCH_CORNERS = ("tt", "slow_hot", "fast_cold", "hot_lowres")
@@ -72,14 +72,16 @@ def unscaled(arrangement, vector):
             for (name, _, _), value in zip(VARIABLES[arrangement], vector)}
 
 
-# Fixed parts. The constant-gm reference sets M1's current density and its replica has M1's
-# 6.67 um finger, so the current budget fixes M1's width, and the mismatch budget its three
-# instances.
-M1 = MosArray(40.02, 0.13, 6, 3)
+# Fixed parts. The recorded runs drew M1 as three instances of 40.02 um, which review item R24
+# replaced with one device of six fingers of the same width. Retune M1's width or the reference
+# before searching again, because as one device M1 draws about 31 % more from the same VB.
+M1 = Mos(120.06, 0.13, 6)
 M2 = Mos(42.0, 0.13, 6)
 RB = Resistor(0.5, 20.0)
+CBYP = Mim(30.0, 30.0)
 CDEC = MimBank(40.0, 40.0, 4)
 RDEC = Resistor(30.0, 0.885)
+BIAS = Bias(76.1)
 
 # rppd of 1 um width: R = sheet * l / (w + 0.006 um) + 70 ohm of heads, typical sheet
 RPPD_SHEET_OHM = 260.0
@@ -126,8 +128,10 @@ def candidate(arrangement, vector):
         cb=mim(values["cb_pf"]),
         cf=mim(values["cf_pf"]),
         cout=mim(values["cout_pf"]),
+        cbyp=CBYP,
         cdec=CDEC,
         rdec=RDEC,
+        bias=BIAS,
         lpad=coil("lpad", values["lpad_nh"]) if autotransformer else None,
         cpad=mim(values["cpad_pf"]) if autotransformer else None,
         ctap=mim(values["ctap_pf"]),

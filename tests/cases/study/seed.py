@@ -22,23 +22,14 @@ BLOCK_PF = 2.0
 
 
 def device_facts(sizing, corner, f0_hz):
-    count = sizing.m1.count
-    m1 = "\n".join(
-        f"XM1{index} D1 G1 0 0 sg13_lv_nmos w={sizing.m1.w_um:g}u l={sizing.m1.l_um:g}u ng={sizing.m1.ng} rfmode=1"
-        for index in range(count)
-    )
-    triode = "\n".join(
-        f"XT{index} VDD_T GT 0 0 sg13_lv_nmos w={sizing.m1.w_um:g}u l={sizing.m1.l_um:g}u ng={sizing.m1.ng} rfmode=1"
-        for index in range(count)
-    )
+    m1 = sizing.m1
+    size = f"w={m1.w_um:g}u l={m1.l_um:g}u ng={m1.ng} rfmode=1"
     deck = Template((lna.HERE / "device.cir").read_text(encoding="utf-8")).substitute(
         corner=corner.name, process=corner.process, res=corner.res, cap=corner.cap,
         vdd=f"{corner.vdd:g}", temp=f"{corner.temp:g}", f0=f"{f0_hz:.6g}",
-        m1=m1, m1_triode=triode,
+        m1=f"XM1 D1 G1 0 0 sg13_lv_nmos {size}", m1_triode=f"XT VDD_T GT 0 0 sg13_lv_nmos {size}",
         m2_w=f"{sizing.m2.w_um:g}", m2_l=f"{sizing.m2.l_um:g}", m2_ng=sizing.m2.ng,
-        gm1=" + ".join(f"@n.xm1{index}.nsg13_lv_nmos[gm]" for index in range(count)),
-        gd0=" + ".join(f"@n.xt{index}.nsg13_lv_nmos[gds]" for index in range(count)),
-        rg1="1/(" + " + ".join(f"1/@n.xm1{index}.nsg13_lv_nmos[rg]" for index in range(count)) + ")",
+        gm1="@n.xm1.nsg13_lv_nmos[gm]", gd0="@n.xt.nsg13_lv_nmos[gds]", rg1="@n.xm1.nsg13_lv_nmos[rg]",
     )
     folder = lna.BUILD / "seed" / "device"
     job = Job("device", deck, folder, {"cgm_ref.spice": (lna.HERE / "cgm_ref.spice").read_text(encoding="utf-8")})
@@ -58,8 +49,10 @@ def seeded_sizing(sizing, seed):
         cb=search.mim(seed["cb"] * 1e12),
         cf=search.mim(BLOCK_PF),
         cout=search.mim(BLOCK_PF),
+        cbyp=sizing.cbyp,
         cdec=search.CDEC,
         rdec=search.RDEC,
+        bias=sizing.bias,
     )
 
 

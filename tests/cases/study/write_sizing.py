@@ -65,16 +65,18 @@ def render(result, others):
         "",
     ]
     comments = {
-        "m1": "input device, repeated instances", "m2": "cascode, gate on VDD",
+        "m1": "input device, one device of six fingers", "m2": "cascode, gate on VDD",
         "lpad": "pad coil, RFIN to the input coil's centre tap", "cpad": "pad capacitor, RFIN to VSS",
         "l34": "input centre-tapped coil (L3,4)", "l12": "output centre-tapped coil (L1,2)",
         "ll": "series peaking coil to VDD", "rf": "feedback resistor, rppd", "rb": "gate bias feed, rhigh",
         "cb": "gate blocking capacitor", "cf": "feedback DC block", "cout": "output DC block",
         "ctap": "centre-tap capacitor to VSS", "cdrain": "capacitor on M2's drain to VSS",
+        "cbyp": "undamped supply bypass, VDD to VSS",
         "cdec": "supply decoupling, returned to VSS through rdec", "rdec": "damping resistor of the decoupling bank",
+        "bias": "constant-gm reference",
     }
     order = ["m1", "m2", "lpad", "cpad", "l34", "l12", "ll", "rf", "rb", "cb", "cf", "cout", "ctap", "cdrain",
-             "cdec", "rdec"]
+             "cbyp", "cdec", "rdec", "bias"]
     for name in order:
         values = sizing.get(name)
         if values is None:
