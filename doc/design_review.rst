@@ -218,8 +218,10 @@ Review of the optimiser (R14 to R18)
      - Every device of each arrangement is listed and searched; a make-up coil keeps the output
        network's total inductance.
      - ``design/lna_bounds.toml`` names each searched device of each arrangement, and drc and
-       lvs of the sized cell pass in signoff. The make-up coil and the gate-on-tap arrangement
-       are not built (``hespeak:part:gate_on_tap``, ``hespeak:part:makeup_coil``).
+       lvs of the sized cell pass in signoff. The make-up coil is searched as a share of the
+       output coil (``tests/test_bounds.py::test_makeup_coil_keeps_the_output_networks_inductance``),
+       and signoff's lvs reads it in ``lna_core_options``, a gate-on-tap cell with the make-up
+       coil, the two-part bank and an etched coil.
    * - R18, ranking without temperature and lead
      - The ranked schematic read NF 5.14 dB at slow_hot once the coil resistance rose, and drew
        3.87 mA at hot_lowres before the bias.
@@ -240,6 +242,18 @@ Review of the third sizing attempt's plan (R19 to R24)
      - Severity
      - Fix
      - Covered by
+   * - R19, current bound at the wrong corner
+     - The crossing ff, 85 C, 1.26 V, bcs drew 3.53 mA where hot_lowres drew 3.34 mA, so a
+       bound on hot_lowres alone left the crossing's three-sigma edge at 4.26 mA.
+     - High
+     - Every candidate also runs an operating point at that crossing, and the greatest current
+       of the four corners and the crossing, times 1 + 3 x 0.0333, is held within 4 mA in both
+       phases. The bias reference's rppd length is a search variable.
+     - ``tests/test_bounds.py`` refuses a ``[bias]`` table looser than the idd and id_spread rows
+       or taken at another crossing; ``tests/test_optimise.py`` checks the pick of the greater
+       current in both orders, the case just past 4 mA, the operating-point deck against the rf
+       deck and the current's sense against the constant-gm law. The report of ``hespeak size``
+       gives the chosen point's crossing current.
    * - R20, coils past the field-solver data
      - The field-solver fixture spans inner diameters of 48 to 142 um on inductor2, while the
        sizing chose L3,4 and LL near 270 um. The one-turn row's 47.65 um lies under the PCell's
@@ -253,5 +267,16 @@ Review of the third sizing attempt's plan (R19 to R24)
      - ``tests/test_spiral_fixture.py`` (each figure of each row through the SPICE form, the
        limit edges, the one-sided bound, the reader's refusals and a known R-L-C),
        ``tests/test_coil_capacitance_pex.py`` (LL and L3,4 within 20 %), and the tables of "Own
-       spiral model for the kit's coils". The bounds reader's case past the diameter bound is not
-       built yet (``hespeak:part:coil_bounds``).
+       spiral model for the kit's coils". The second calculation checks only the oxide
+       capacitance, so the search stays within 1.5 times the fixture's largest inner diameter
+       (212.96 um), and ``tests/test_bounds.py`` refuses a bound of 212.97 um.
+   * - R24, M1 as three instances
+     - Both recorded attempts drew M1 as three six-finger instances, a device of 18 fingers with
+       a third of the kit's fixed gate resistance.
+     - High
+     - M1 and M2 are each one device of six fingers in the sizing, the netlist and the layout,
+       and the mismatch budget takes M1's whole length draw.
+     - ``tests/test_sizing.py::test_instance_count_other_than_one_is_refused`` and
+       ``::test_finger_count_other_than_six_is_refused``,
+       ``tests/test_netlist.py::test_m1_is_one_six_finger_device``, and lvs of ``lna_core`` and
+       ``lna_core_options`` in signoff.

@@ -23,8 +23,14 @@ in the sizing gets the kit's substrate etching (LBE), which the kit's LVS does n
 ideal-coil study benches behind "Study benches for two design-review cases" (doc/review_cases.md).
 `make study` reruns the benches behind "Sizing study of lna_core" (doc/sizing_study.md), and
 `make study-search` its network search, which takes about three hours on eight cores.
+`make size` runs `hespeak size`, the worst-corner search over `design/lna_bounds.toml` (three
+arrangements, coil geometry and substrate etching, the make-up coil, both parts of the
+decoupling bank and the bias reference's rppd length), and rewrites the sizing. `make
+size-smoke` runs it on a fixed small budget at tt and fails unless every arrangement built a
+candidate with each option on and off; CI runs it.
 `make benches` renders the ngspice decks in `benches/` from the Jinja2 templates in
-`hespeak/decks` and `specs/uwb_lna.toml`, and `make datasheet` runs the benches on the schematic
+`hespeak/decks` and `specs/uwb_lna.toml`, with the bias reference at the sizing's rppd length,
+and `make datasheet` runs the benches on the schematic
 at every locked corner and writes doc/datasheet.md from that run's spec table. `make models` rewrites `models/inductors.spice`, the SPICE form of the own coil model, and
 `make spiral-report` its coil table in doc/spiral_model.md. `python -m hespeak.spiral_fixture`
 prints the coil model beside the field-solver data in `tests/fixtures/`, which `make fixtures`

@@ -3,13 +3,17 @@
 The block is measured by two ngspice benches that signoff runs at every locked corner. Their
 decks are rendered from the Jinja2 templates in `hespeak/decks` with the band edges, port
 impedance, supply lead and two-tone plan of `specs/uwb_lna.toml`, which is the only place those
-values are written (`make benches` writes `benches/rf.sp` and `benches/ip3.sp`). After each run
+values are written (`make benches` writes `benches/rf.sp`, `benches/ip3.sp` and the bias
+reference `benches/cgm_ref.spice`). After each run
 signoff calls the bench's post script (`python -m hespeak.post rf` or `ip3`), which reads what
 ngspice left in the run folder and prints the figures.
 
 Both benches feed VDD through the largest stated supply lead (1 nH) and bias M1 from the
 schematic constant-gm reference of the sizing study, so the corner currents are those of a real
-reference, until `bias_cgm` exists.
+reference, until `bias_cgm` exists. The reference's rppd length comes from the sizing's `[bias]`
+table, which the search varies, and `make benches` writes the reference with that length beside
+the decks. The optimiser writes the same file into each run folder with the candidate's length,
+and adds an operating point at the crossing ff, 85 C, 1.26 V, bcs for its current constraint.
 
 ## rf bench
 

@@ -9,18 +9,16 @@ signed off: only a signoff run that ends in SIGNOFF PASS is, and the open items 
 `signoff/pending`.
 
 Run: `signoff sim signoff/lna.toml rf --schematic`.
-Run: `signoff sim signoff/lna.toml ip3 --schematic`.
 
-At commit ce91f00, with signoff 1.6c.
+At commit c74a18c with uncommitted changes, with signoff 1.6c.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest S21 from 3.1 to 7.92 GHz | at least 10 | 5.0543 | dB | slow_hot | 5.0543 | 7.2387 | missed on the schematic |
-| highest S11 from 3.1 to 7.92 GHz | at most -10 | -4.0587 | dB | fast_cold | -5.8487 | -4.0587 | missed on the schematic |
-| highest noise figure from 3.1 to 7.92 GHz | at most 4.5 | 6.71 | dB | slow_hot | 4.7997 | 6.71 | missed on the schematic |
-| supply current of the block under test, bias included once it is part of the block | at most 4 | 3.3426 | mA | hot_lowres | 1.973 | 3.3426 | met on the schematic |
-| lowest Rollett K from 0.1 to 20 GHz; the row requires K above 1 | at least 1 | 1.4672 |  | hot_lowres | 1.4672 | 1.6801 | met on the schematic |
+| lowest S21 from 3.1 to 7.92 GHz | at least 10 | 5.3016 | dB | slow_hot | 5.3016 | 7.2596 | missed on the schematic |
+| highest S11 from 3.1 to 7.92 GHz | at most -10 | -5.7088 | dB | fast_cold | -7.6164 | -5.7088 | missed on the schematic |
+| highest noise figure from 3.1 to 7.92 GHz | at most 4.5 | 6.9474 | dB | slow_hot | 4.963 | 6.9474 | missed on the schematic |
+| supply current of the block under test, bias included once it is part of the block | at most 4 | 3.5006 | mA | hot_lowres | 2.195 | 3.5006 | met on the schematic |
+| lowest Rollett K from 0.1 to 20 GHz; the row requires K above 1 | at least 1 | 1.6583 |  | hot_lowres | 1.6583 | 1.8806 | met on the schematic |
 | lowest Edwards-Sinsky mu from 0.1 to 20 GHz, unconditional stability | at least 1 | 1 |  | fast_cold | 1 | 1 | met on the schematic |
-| S21 ripple from 4 to 7.6 GHz | at most 2.1 | 3.8832 | dB | fast_cold | 2.4745 | 3.8832 | missed on the schematic (stretch) |
-| \|S21\| BW_GHz / ((F - 1) P_mW), linear peak S21, -3 dB band, F at the worst in-band NF | at least 4 | 0.93028 |  | tt | 0.93028 | 1.4467 | missed on the schematic (stretch) |
-| two-tone input IP3 at 6.5 GHz, 1 MHz spacing | at least -10 | -0.56034 | dBm | hot_lowres | -0.56034 | 5.8397 | met on the schematic |
+| S21 ripple from 4 to 7.6 GHz | at most 2.1 | 3.6619 | dB | fast_cold | 2.2306 | 3.6619 | missed on the schematic (stretch) |
+| \|S21\| BW_GHz / ((F - 1) P_mW), linear peak S21, -3 dB band, F at the worst in-band NF | at least 4 | 0.99521 |  | fast_cold | 0.99521 | 1.8117 | missed on the schematic (stretch) |

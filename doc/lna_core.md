@@ -11,17 +11,35 @@ centre tap of the input coil L3,4 (`inductor3`). One end of L3,4 is tied to VSS 
 drives the gate of M1 through the blocking capacitor CB, so the coil works as an autotransformer
 that steps the source up towards the gate. The shunt feedback from the output arrives at the same
 centre tap through RF (rppd) and the DC block CF, behind the pad coil. A small MIM (CTAP) loads the
-tap. M1 is three repeated instances in parallel, so that each is a mismatch draw and a gate
-resistance of its own. M2 is the cascode with its gate on VDD, and a small MIM (CDRAIN) trims the
-capacitance at its drain. The drain of M2 drives the output T-coil L1,2, whose centre tap returns to
-VDD through the series peaking coil LL (`inductor2`). RFOUT is taken from the far end of L1,2
-through COUT. M1's gate is biased from VB through the rhigh resistor RB. A bank of MIM capacitors
-decouples VDD next to LL's return and reaches VSS through a small rppd (RDEC) that damps its
-resonance with the supply lead.
+tap. M1 is one device of six gate fingers, and so is M2, the cascode with its gate on VDD. A small
+MIM (CDRAIN) trims the capacitance at M2's drain. The drain of M2 drives the output T-coil L1,2,
+whose centre tap returns to VDD through the series peaking coil LL (`inductor2`). RFOUT is taken
+from the far end of L1,2 through COUT. M1's gate is biased from VB through the rhigh resistor RB.
+The VDD decoupling has two parts. An undamped MIM (CBYP) holds VDD low across the band, and a bank
+of larger MIMs reaches VSS through a small rppd (RDEC) that damps the bank's resonance with the
+supply lead below the band.
+
+Because the kit's `inductor3` is symmetric, the sizing may put a make-up coil LM (`inductor2`) in
+series between M2's drain and L1,2 when it wants unequal halves. LM takes a share of the output
+coil's inductance and L1,2 is redrawn for the rest, so the output network keeps its total. The
+committed sizing has none.
 
 Sizes live only in `design/lna_sizing.toml`; `make netlist` writes `cells/lna_core.spice` from
-them and `make layout` draws `build/gds/lna_core.gds`. The netlist writer and the layout also take
-the paper order (RFIN on one end of L3,4, no pad parts), which the tests use.
+them and `make layout` draws `build/gds/lna_core.gds`. The sizing's `[bias]` table gives the rppd
+length of the constant-gm reference that biases the cell on every bench until `bias_cgm` exists;
+`make benches` writes that reference beside the decks.
+
+The netlist writer and the layout take all three arrangements of the plan.
+
+| Arrangement | RFIN | Gate, through CB | Feedback lands on | Other end of L3,4 |
+|---|---|---|---|---|
+| paper order | end A of L3,4 | end B | centre tap | |
+| gate on tap | end A | centre tap | end B | |
+| input autotransformer | LPAD to the centre tap, CPAD at the pad | end B | centre tap, behind LPAD | VSS |
+
+`make netlist layout` also builds `lna_core_options` from `tests/cases/sizing_options.toml`, a
+gate-on-tap cell with the make-up coil, the two-part bank and an etched coil, so that signoff's
+lvs reads every part the search can choose.
 
 ## Pins
 
@@ -37,17 +55,19 @@ the paper order (RFIN on one end of L3,4, no pad parts), which the tests use.
 
 | Instance | Kit device | Role |
 |---|---|---|
-| XM1A to XM1C | sg13_lv_nmos, rfnmos PCell, rfmode=1, six fingers each | input device |
+| XM1 | sg13_lv_nmos, rfnmos PCell, rfmode=1, six fingers | input device |
 | XM2 | sg13_lv_nmos, rfnmos PCell, rfmode=1, six fingers | cascode, gate on VDD |
 | XLPAD | inductor2 | pad coil, RFIN to the input tap |
 | XL34 | inductor3 | input autotransformer L3,4 |
 | XL12 | inductor3 | output T-coil L1,2 |
 | XLL | inductor2 | series peaking coil to VDD |
+| XLM | inductor2 | make-up coil, M2's drain to L1,2, where the sizing has one |
 | XRF | rppd | shunt feedback |
 | XRB | rhigh | gate bias feed |
 | XCPAD, XCTAP, XCDRAIN | cap_cmim | pad, centre-tap and drain capacitors to VSS |
 | XCB, XCF, XCOUT | cap_cmim | gate block, feedback block, output block |
-| XCDEC1 to XCDEC4 | cap_cmim | VDD decoupling |
+| XCBYP | cap_cmim | undamped VDD decoupling |
+| XCDEC1 to XCDEC4 | cap_cmim | damped VDD decoupling |
 | XRDEC | rppd | damping of the decoupling bank |
 
 Each coil's geometry in the sizing file is what the worst-corner search chose through the own

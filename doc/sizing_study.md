@@ -8,8 +8,11 @@ instances of 40.02 um at 2.22 mA comes closest, but no sizing inside the 4 mA cu
 S21, S11 and NF together at every corner. This is the first of three recorded attempts at those
 rows, and they stay open in `signoff/pending`.
 
-Every figure below was printed by a command of the last section. Ideal coils stand in for the
-kit's `inductor2` and `inductor3` only on these benches and never enter a signed-off block.
+Every figure below was printed by a command of the last section. The first and second attempts
+drew M1 as three instances of six fingers, and their figures were made that way. Review item R24
+has since made M1 one device of six fingers, 107.01 um wide, so "M1 as one device" and "Mismatch
+budget" below were run again on the current sizing. Ideal coils stand in for the kit's `inductor2`
+and `inductor3` only on these benches and never enter a signed-off block.
 
 ## Benches
 
@@ -152,18 +155,20 @@ input coil counts most. At tt the same edge reads 4.00 dB, so F - 1 grows 1.36 t
 slow_hot, of which 358 K over 300 K gives 1.19 and the hotter coils and lower gm the rest. At the top of the band M2 takes
 almost a third of the noise, a good part of it from its gate resistance, because the capacitance at
 M1's drain lets M2's noise through. The kit's rfmode=1 model gives every instance about 45 ohm of
-gate resistance whatever its width, so splitting M2 into repeated instances, as was done for M1,
-would cut that share.
+gate resistance whatever its width, so the three M1 instances of this attempt had a third of it.
+Review item R24 has since ruled that out for M1, because the specified device is one device of
+six fingers.
 
 ## Bias and current
 
 The reference (`tests/cases/study/cgm_ref.spice`) is a beta multiplier of long-channel kit devices:
 an `sg13_lv_nmos` core in the ratio 1 to 8 (10 um by 10 um units), an `rppd` of 4 um by 76.1 um,
 a PMOS mirror of 40 um by 5 um units and a start-up. The mirror feeds a replica of M1 that sets VB.
-The replica is four levels of 0.13 um segments in series, each level five fingers of M1's 6.67 um,
-under a cascode whose gate is on VDD, as M2's is. A stack of M1's own short segments keeps M1's
-threshold and follows it over temperature and process at about a fifth of its current density. A
-single long replica was tried (`bias.py --options`) and moved M1's gm by +39.9 % and -36.8 % at
+The replica is four levels of 0.13 um segments in series, each level five fingers of 6.67 um,
+under a cascode whose gate is on VDD, as M2's is. That is the finger of the first attempt's M1
+(40.02 um over six fingers). M1 as one device of 107.01 um has fingers of 17.8 um, which the
+replica no longer matches. A stack of M1's own short segments keeps M1's threshold and follows
+it over temperature and process at about a fifth of its current density. A single long replica was tried (`bias.py --options`) and moved M1's gm by +39.9 % and -36.8 % at
 slow_hot and fast_cold at L = 1 um. Every device is a repeated instance, so each is a mismatch draw of its own.
 
 `tests/cases/study/bias.py` prints, for the LNA stack biased from the reference:
@@ -190,31 +195,88 @@ state.
 
 
 
+### M1 as one device
+
+`build/venv/bin/python tests/cases/study/bias.py --workers 2` on the current sizing (M1 107.01 um
+by 0.13 um in six fingers, M2 64.95 um) prints:
+
+| Corner | Total (mA) | M1 (mA) | Bias chain (mA) | VB (V) | VDS1 (V) | VDsat1 (V) | gm1 (mS) | gm1 against tt |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.854 | 2.635 | 0.219 | 0.568 | 0.521 | 0.192 | 26.66 | 0.0 % |
+| slow_hot | 2.993 | 2.750 | 0.244 | 0.605 | 0.434 | 0.206 | 25.45 | -4.6 % |
+| fast_cold | 2.560 | 2.373 | 0.187 | 0.533 | 0.608 | 0.173 | 26.62 | -0.2 % |
+| hot_lowres | 4.142 | 3.793 | 0.349 | 0.638 | 0.503 | 0.222 | 30.91 | +15.9 % |
+| ff, 85 C, 1.26 V, bcs | 4.295 | 3.952 | 0.343 | 0.525 | 0.597 | 0.230 | 32.38 | +21.4 % |
+
+The reference is unchanged, so VB and the bias chain are as before, but the one device draws more
+from the same VB than the first attempt's three instances of 40.02 um did, although it is narrower.
+Its total current is over the 4 mA row at hot_lowres and over the 3.85 mA design value at
+hot_lowres and at the crossing, and the run ends with those three misses. The start-up still
+reaches 90 % of the on-state current within 9.0 us of a 10 us ramp at every corner.
+`build/venv/bin/python tests/cases/study/bias.py --tune --workers 2` asks for an rppd of 82.6 um
+instead of 76.1 um to hold both hot corners at or under 3.85 mA. The study's reference file was not
+changed, so every figure here is at 76.1 um.
+
+The benches and the search now take the rppd length from the sizing's `[bias]` table, and the
+current constraint is the one of review item R19: the greatest current of the four corners and of
+the crossing ff, 85 C, 1.26 V, bcs, times 1 + 3 x 0.0333, within 4 mA.
+`build/venv/bin/python tests/cases/study/bias_length.py` runs the operating point of the committed
+sizing at each length and prints:
+
+| rppd length (um) | tt (mA) | slow_hot (mA) | fast_cold (mA) | hot_lowres (mA) | crossing (mA) | budget (mA) |
+|---|---|---|---|---|---|---|
+| 70 | 3.185 | 3.327 | 2.846 | 4.593 | 4.816 | 5.298 |
+| 76.1 | 2.853 | 2.992 | 2.560 | 4.140 | 4.292 | 4.721 |
+| 80 | 2.674 | 2.802 | 2.405 | 3.871 | 4.011 | 4.412 |
+| 85 | 2.475 | 2.588 | 2.233 | 3.567 | 3.700 | 4.069 |
+| 90 | 2.304 | 2.404 | 2.084 | 3.305 | 3.433 | 3.776 |
+| 95 | 2.156 | 2.243 | 1.954 | 3.078 | 3.202 | 3.522 |
+| 100 | 2.026 | 2.103 | 1.840 | 2.880 | 3.000 | 3.300 |
+
+The crossing draws the most at every length, about 1.04 times hot_lowres. The shortest length on
+a 0.1 um step within the constraint is 86.2 um (3.632 mA at the crossing, a budget of 3.995 mA),
+and the committed sizing takes it. Between 76.1 and 90 um the total falls as about R to the power
+-1.3, between the weak-inversion 1/R and the strong-inversion 1/R^2 of the constant-gm law.
+
 ### Mismatch budget
 
 `hespeak/mismatch.py` adds the kit's VT, beta, length and width terms of every device, each
 weighted by the device's effect on M1's current at tt (gm/Id from the .op, dI/dL from a 2 nm
-step, the group's share from a 1 mV VT shift of the whole group in the bench):
+step, the group's share from a 1 mV VT shift of the whole group in the bench). The kit draws one
+length error and one width error per instance, so M1 as one instance takes its whole 2 nm length
+draw, which is about 2.3 % of its current at L = 0.13 um, and nothing averages it. The same run
+as above prints:
 
 | Device | VT | beta | Length | Width | Resistance | Device total |
 |---|---|---|---|---|---|---|
-| M1 (three instances) | +0.996 | +0.117 | +1.278 | +0.005 | | 1.625 |
-| replica levels A to D | -0.38 to -0.56 | -0.04 to -0.05 | -0.20 to -0.32 | | | 0.435 to 0.647 |
-| core diode XND | -0.150 | -0.034 | -0.012 | -0.027 | | 0.157 |
-| mirror diode XPD | -0.143 | -0.029 | -0.050 | -0.013 | | 0.155 |
-| reference rppd | | | | | +0.116 | 0.116 |
-| M2 | +0.089 | +0.016 | +0.068 | +0.001 | | 0.113 |
-| XPN, XRC, XNR, XPO | | | | | | 0.085, 0.064, 0.055, 0.042 |
+| M1 (one device) | +0.999 | +0.127 | +2.179 | +0.004 | | 2.400 |
+| replica levels A to D | -0.36 to -0.53 | -0.03 to -0.05 | -0.19 to -0.30 | -0.004 to -0.006 | | 0.412 to 0.613 |
+| core diode XND | -0.142 | -0.032 | -0.012 | -0.026 | | 0.149 |
+| mirror diode XPD | -0.136 | -0.028 | -0.047 | -0.012 | | 0.147 |
+| reference rppd | | | | | +0.110 | 0.110 |
+| M2 | +0.061 | +0.010 | +0.066 | +0.000 | | 0.090 |
+| XPN, XRC, XNR, XPO | | | | | | 0.080, 0.060, 0.052, 0.040 |
 
 Figures are sigma/mean of M1's current in %, and a minus sign means the device moves M1's current
-against its own.
+against its own. The rppd's own spread is 0.085 % over 400 draws, and its weight is -1.28.
 
-The total is 1.97 %, against the design target of 2.8 %. M1's own length term is the largest,
-because the kit draws one 2 nm length error per instance that area does not average. With the
-same 120 um as two instances M1's own terms grow to 1.86 % and the total to 2.17 %, and one
-instance would add its whole 2 nm draw to a single device, so M1 is three repeated instances. A
-200-sample Monte Carlo at tt (seeds 1001 to 1008) gives 2.02 % with a 95 % interval of 1.84 to
-2.24 %, which holds the budget.
+The total is 2.62 %, against the design target of 2.8 %, so the budget still holds, with 0.18
+percentage points to spare. M1's length term of 2.18 % is the largest, and M1 alone gives 2.40 %.
+The replica levels together give 1.02 % and the whole bias chain 1.06 %. The same 107.01 um drawn
+as three instances would give 1.93 % and as two 2.12 %, but R24 keeps M1 one device, so this
+margin is what is left for any later change to the bias chain.
+
+A 200-sample Monte Carlo at tt (eight runs of 25 samples, seeds 1001 to 1008) gives 2.38 % with a
+95 % interval of 2.17 to 2.64 %, which holds the budget's 2.62 %, and its upper end is under the
+target. The Monte Carlo is 0.91 times the budget, inside two standard errors of a 200-sample sigma
+(10 %). M1's VT draws spread by 1.003 mV against the kit's 1.046 mV for its area.
+
+Each sample is a copy of the reference and the stack in one netlist, and one .op solves the 25
+copies of a run. The runner sets `.option seed` under every deck's title, and ngspice restores that
+seed at every `reset`, so the former loop of resets drew the same sample every time.
+
+The first attempt's budget, with M1 as three instances of 40.02 um, was 1.97 %, with M1's own
+terms at 1.63 % and a Monte Carlo of 2.02 % (seeds 1001 to 1008).
 
 ## Headroom
 
@@ -270,12 +332,15 @@ What limits the rows now, against the first attempt:
   corners, where the coil metal is 23 % more resistive.
 - The three M1 instances carry about 15 ohm of gate resistance (45 ohm each at rfmode=1), which
   in the noise-sizing fixture alone contributes F - 1 of about 1.0 at a gate-side source of 15 ohm.
+  As one device under review item R24, M1 carries all of it, 46.8 ohm at tt as
+  `tests/cases/study/seed.py` prints for the current sizing.
 - The match and the gain still trade through the feedback resistor, and the search leaves S11
   binding at fast_cold with NF and S21 close behind.
 
 The next attempt can search the bias current and the two-part decoupling bank, add the gate-on-tap
-arrangement and the output make-up coil, use more M1 instances for a lower gate resistance, and
-study the coils' substrate-etching option once its substrate is modelled.
+arrangement and the output make-up coil, and study the coils' substrate-etching option once its
+substrate is modelled. This attempt also proposed more M1 instances for a lower gate resistance,
+which review item R24 has since ruled out.
 
 The figures above were made with the first coil model. Held against the field solver ("Own spiral
 model for the kit's coils", section "Field-solver comparison"), the model now gives the kit's
@@ -292,6 +357,8 @@ first model. The third attempt searches with the current model.
 | `make study` | the seed table, the bias corners, start-up and mismatch, the corner table and the noise tables of the committed sizing | about two minutes |
 | `make study-search` | both searches and the restart, then rewrites `design/lna_sizing.toml` | about three hours |
 | `build/venv/bin/python tests/cases/study/bias.py --options` | the replica options | under a minute |
+| `build/venv/bin/python tests/cases/study/bias_length.py` | the committed sizing's current at the locked corners and the crossing against the reference's rppd length, and the shortest length within the current constraint | about a minute |
+| `build/venv/bin/python tests/cases/study/bias.py --workers 2` | the bias corners, start-up, mismatch budget and Monte Carlo of the current sizing | under two minutes on two cores |
 | `build/venv/bin/python -m pytest tests/test_study.py` | the headroom and current tests on the committed sizing | seconds |
 
 Each ngspice run writes its own folder under `build/study/`. The search results are JSON files in
@@ -301,5 +368,8 @@ Each ngspice run writes its own folder under `build/study/`. The search results 
 
 The supply lead, the ground lead and the coils' self-resonance and substrate loss are not in these
 benches, and no coil geometry was checked against a field solver or the kit's own estimate. The
-Monte Carlo ran at tt only. IIP3 was not simulated. The gate-on-tap arrangement and a make-up coil
-for unequal output halves were not searched. None of these figures is a sign-off figure.
+Monte Carlo ran at tt only. With M1 as one device, `bias.py` was run again for this document and
+`seed.py` for M1's gate resistance alone. The seed, search, corner and noise tables are those of
+the three-instance M1, and the replica options (`bias.py --options`) were not rerun. IIP3 was not simulated. The gate-on-tap arrangement and a
+make-up coil for unequal output halves were not searched. None of these figures is a sign-off
+figure.

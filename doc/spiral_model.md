@@ -182,6 +182,13 @@ the two large coils the gap is smaller (8 % and 13 %), so the large coils are no
 the fixture's. Taking KLayout-PEX's figure for the oxide term would put p11's self-resonance 16 %
 low, past its limit, which is why the band formula stays.
 
+This checks the oxide capacitance alone, not the interwinding and silicon terms that set a large
+coil's self-resonance together with it, so it does not carry the whole model past the fixture.
+The search bounds (`design/lna_bounds.toml`) therefore hold every coil's inner diameter to 1.5
+times the fixture's largest, 212.96 um, and the bounds reader refuses a larger `d_max_um`. An
+etched coil is searched with the oxide kept under the cavity, the conservative end of the bracket
+below.
+
 ## Substrate etching
 
 The PCells take `subE`, which draws LBE (157/0) over the same octagon as IND, 30 um (and
