@@ -93,7 +93,8 @@ size: $(VENV)/installed
 
 # the same search on a fixed small budget at one corner, into build/smoke; CI runs it
 size-smoke: $(VENV)/installed
-	$(VENV)/bin/hespeak size --trials 8 --population 4 --generations 1 --corners tt --require-coverage \
+	$(VENV)/bin/hespeak size --trials 8 --population 4 --generations 1 --restarts 1 --restart-evaluations 2 --corners tt \
+		--require-coverage \
 		--sizing build/smoke/lna_sizing.toml --report build/smoke/sizing_run.md --work build/smoke/work
 	$(PY) -c "from hespeak.sizing import load; load('build/smoke/lna_sizing.toml')"
 

@@ -196,6 +196,14 @@ def cost(worst, limits):
     return main + penalty
 
 
+def admissible(record, limits):
+    """A feasible record that meets every penalty row (current, the current constraint, K, mu)."""
+    if record.error is not None:
+        return False
+    short = shortfall(record.worst, limits)
+    return all(short[row] <= 0.0 for row in PENALTY_ROWS if row in short)
+
+
 def margin(worst, limits):
     """Least normalised margin over every binding row; negative where a row misses."""
     return -max(shortfall(worst, limits).values())
@@ -358,6 +366,15 @@ def option_points(bounds, arrangement, frequency=5e9):
     return [on, plain, off]
 
 
+def batch_size(workers, jobs):
+    """Candidates that phase one and the restarts evaluate at once: with jobs runs for each, the
+    count just under twice the pool, so that a pool of 8 takes 3 candidates of 5 runs (15 runs,
+    15 of 16 slots busy) rather than 1 (5 of 8)."""
+    if workers < 1 or jobs < 1:
+        raise OptimiseError(f"no batch for {workers} workers and {jobs} runs a candidate")
+    return max(1, math.ceil(2 * workers / jobs) - 1)
+
+
 def phase_one(bounds, spec, corner_set, trials, seed, workers, folder, progress):
     """optuna on the cost, the same number of trials for each arrangement, the first two with
     every option on and every option off."""
@@ -367,7 +384,7 @@ def phase_one(bounds, spec, corner_set, trials, seed, workers, folder, progress)
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     limits = search_limits(bounds)
-    batch = max(1, workers // (len(corner_set) + 1))
+    batch = batch_size(workers, len(corner_set) + 1)
     records = []
     for arrangement in bounds.arrangements:
         variables = variables_of(bounds, arrangement)
@@ -449,6 +466,91 @@ def phase_two(bounds, spec, corner_set, starts, population, generations, seed, w
             progress(f"phase two, {arrangement}: generation {generation} of {generations}, "
                      f"{len(records)} evaluations, best margin {best_margin(own, limits):+.4f}")
     return records
+
+
+# step scales of the restarts in the unit cube, one for each restart of an arrangement in turn
+RESTART_SIGMAS = (0.03, 0.08, 0.15, 0.05)
+SIGMA_LEAST, SIGMA_MOST = 0.003, 0.3
+# chance that a restart redraws a categorical variable (turns, etched) of a candidate
+REDRAW = 0.1
+
+
+@dataclass
+class Restart:
+    arrangement: str
+    number: int
+    sigma: float
+    start_cost: float
+    best_cost: float
+    evaluations: int
+
+    @property
+    def beat(self):
+        return self.best_cost < self.start_cost
+
+
+def neighbours(variables, unit, sigma, count, generator):
+    """count points near unit: each continuous variable moved by a Gaussian step of sigma and
+    reflected into [0, 1], each categorical one redrawn with chance REDRAW."""
+    points = []
+    for _ in range(count):
+        point = []
+        for variable, x in zip(variables, unit):
+            if variable.choices:
+                point.append(generator.random() if generator.random() < REDRAW else x)
+                continue
+            y = x + generator.gauss(0.0, sigma)
+            while y < 0.0 or y > 1.0:
+                y = -y if y < 0.0 else 2.0 - y
+            point.append(y)
+        points.append(point)
+    return points
+
+
+def phase_three(bounds, spec, corner_set, starts, restarts, evaluations, seed, workers, folder, progress):
+    """Restarts from each arrangement's best point: each a local search of evaluations candidates
+    in batches, moving to the best of a batch when it costs less, with a step that grows by 1.3
+    on a move and shrinks by 0.85 otherwise. starts maps an arrangement to its start record.
+
+    Returns (records, restarts) with one Restart for each.
+    """
+    import random
+
+    from .bounds import variables as variables_of
+
+    limits = search_limits(bounds)
+    batch = max(2, batch_size(workers, len(corner_set) + 1))
+    records, summaries = [], []
+    for index, arrangement in enumerate(bounds.arrangements):
+        start = starts.get(arrangement)
+        if start is None or start.error is not None:
+            progress(f"restarts, {arrangement}: no feasible start point, none run")
+            continue
+        variables = variables_of(bounds, arrangement)
+        for number in range(restarts):
+            generator = random.Random(seed + 1000 * index + number)
+            sigma = RESTART_SIGMAS[number % len(RESTART_SIGMAS)]
+            first_sigma = sigma
+            here, here_cost = unit_of(variables, start.values), start.cost
+            done = 0
+            while done < evaluations:
+                count = min(batch, evaluations - done)
+                units = neighbours(variables, here, sigma, count, generator)
+                points = [(arrangement, point_of(variables, unit)) for unit in units]
+                batch_records = evaluate_many(points, bounds, spec, corner_set, folder, workers, "restart")
+                records += batch_records
+                done += count
+                best_unit, best = min(zip(units, batch_records), key=lambda pair: pair[1].cost)
+                if best.cost < here_cost:
+                    here, here_cost = best_unit, best.cost
+                    sigma = min(SIGMA_MOST, sigma * 1.3)
+                else:
+                    sigma = max(SIGMA_LEAST, sigma * 0.85)
+            summaries.append(Restart(arrangement, number + 1, first_sigma, start.cost, here_cost, done))
+            own = [record for record in records if record.arrangement == arrangement]
+            progress(f"restart {number + 1} of {restarts}, {arrangement}: {done} evaluations, cost "
+                     f"{start.cost:+.4f} to {here_cost:+.4f}, best margin {best_margin(own, limits):+.4f}")
+    return records, summaries
 
 
 def pareto(records):

@@ -1,4 +1,4 @@
-"""hespeak size: worst-corner sizing of lna_core over its arrangements, optuna then NSGA-II.
+"""hespeak size: worst-corner sizing of lna_core over its arrangements, optuna, NSGA-II, then restarts.
 
 Writes design/lna_sizing.toml and doc/sizing_run.md; make netlist layout then rebuilds the cell.
 """
@@ -139,16 +139,48 @@ def corner_table(record):
 def current_lines(chosen, bounds):
     bias = bounds.tables["bias"]
     budget, where = chosen.worst["idd_budget_ma"]
-    corner_ma, corner = chosen.worst["idd_ma"]
     crossing = bias["crossing"]
-    return [f"The chosen point's reference rppd is {chosen.document['bias']['rs_l_um']:g} um long. It draws "
-            f"{corner_ma:.3f} mA at {corner}, the greatest of the locked corners, and {chosen.crossing_ma:.3f} mA "
-            f"at the crossing ({crossing['process']}, {crossing['temp']:g} C, {crossing['vdd']:g} V, "
-            f"{crossing['res']} resistors). The greater, at {where}, times 1 + {bias['sigmas']:g} x "
-            f"{bias['spread']:g} gives {budget:.3f} mA against {bias['current_max_ma']:g} mA."]
+    lines = ["| Corner | Total current (mA) |", "|---|---|"]
+    lines += [f"| {corner} | {values['idd_ma']:.3f} |" for corner, values in chosen.results.items()]
+    lines += [f"| crossing: {crossing['process']}, {crossing['temp']:g} C, {crossing['vdd']:g} V, "
+              f"{crossing['res']} resistors | {chosen.crossing_ma:.3f} |", ""]
+    lines.append(f"The chosen point's reference rppd is {chosen.document['bias']['rs_l_um']:g} um long, and "
+                 "each figure counts the reference's own current. The greatest, at "
+                 f"{where}, times 1 + {bias['sigmas']:g} x {bias['spread']:g} gives {budget:.3f} mA against the "
+                 f"constraint of {bias['current_max_ma']:g} mA.")
+    return lines
 
 
-def report(args, arguments, speed, phases, records, front, chosen, limits, bounds):
+def etched_coils(record):
+    """Names of the coils that a built candidate etches."""
+    return [name for name in (*bounds_module.COILS, "lm")
+            if name in record.document and record.document[name].get("etched", False)]
+
+
+def evaluated(records):
+    """Candidates that ran on the benches: built, whether or not a run failed."""
+    return sum(1 for record in records if record.document is not None)
+
+
+def best_of(records, limits):
+    """Of the records that meet the current, its constraint, K and mu, the one with the largest least
+    normalised margin, or None."""
+    admitted = [record for record in records if optimise.admissible(record, limits)]
+    return max(admitted, key=lambda record: optimise.margin(record.worst, limits)) if admitted else None
+
+
+def restart_lines(restarts, limits_count):
+    beat = sum(1 for item in restarts if item.beat)
+    lines = [f"{beat} of {len(restarts)} restarts beat their start point.", "",
+             "| Arrangement | Restart | First step | Evaluations | Start cost | Best cost | Beat its start |",
+             "|---|---|---|---|---|---|---|"]
+    for item in restarts:
+        lines.append(f"| {item.arrangement} | {item.number} | {item.sigma:g} | {item.evaluations} | "
+                     f"{item.start_cost:+.4f} | {item.best_cost:+.4f} | {'yes' if item.beat else 'no'} |")
+    return lines
+
+
+def report(args, arguments, speed, phases, records, front, chosen, limits, bounds, restarts=()):
     pool, single, batch = speed
     lines = [
         "# Sizing run of lna_core",
@@ -157,24 +189,48 @@ def report(args, arguments, speed, phases, records, front, chosen, limits, bound
         "",
         f"Command: `hespeak size {arguments}`. Seed {args.seed}, {args.trials} optuna trials for each "
         f"arrangement, NSGA-II with {args.population} per generation for {args.generations} generations, "
-        f"corners {', '.join(args.corner_names)}, {args.jobs} workers.",
+        f"{args.restarts} restarts of {args.restart_evaluations} evaluations from each arrangement's best "
+        f"point, corners {', '.join(args.corner_names)}, {args.jobs} workers. An evaluation runs the rf "
+        "bench at every corner and an operating point at the current constraint's crossing.",
         "",
-        "| Phase | Evaluations | Wall time (min) | Core-hours |",
-        "|---|---|---|---|",
+        "| Phase | Candidates | Evaluated at every corner | Wall time (min) | Core-hours |",
+        "|---|---|---|---|---|",
     ]
-    for name, (count, wall, core) in phases.items():
-        lines.append(f"| {name} | {count} | {wall / 60:.1f} | {core / 3600:.3f} |")
+    for name, (count, run, wall, core) in phases.items():
+        lines.append(f"| {name} | {count} | {run} | {wall / 60:.1f} | {core / 3600:.3f} |")
+    total = [sum(values[index] for values in phases.values()) for index in range(4)]
+    lines += [f"| total | {total[0]} | {total[1]} | {total[2] / 60:.1f} | {total[3] / 3600:.3f} |", "",
+              "A candidate that the bounds refused (a coil past its reach, an LBE area under its rule) runs no "
+              "bench and is not counted as evaluated."]
     lines += ["", f"With the pool of {args.jobs} workers the same batch of {batch} candidates ran at "
               f"{pool:.2f} evaluations per second, and with one worker at {single:.2f}, a ratio of "
               f"{pool / single:.2f}.", "", "## Best candidate of each arrangement", ""]
     for arrangement in bounds.arrangements:
-        own = [record for record in records if record.arrangement == arrangement and record.error is None]
-        if not own:
-            lines += [f"The {arrangement} gave no feasible candidate.", ""]
+        best = best_of([record for record in records if record.arrangement == arrangement], limits)
+        if best is None:
+            lines += [f"The {arrangement} gave no candidate that meets the current, its constraint, K and mu.", ""]
             continue
-        best = max(own, key=lambda record: optimise.margin(record.worst, limits))
-        lines += [f"### {arrangement}, least normalised margin {optimise.margin(best.worst, limits):+.4f}", ""]
+        etched = ", ".join(etched_coils(best)) or "none"
+        lines += [f"### {arrangement}, least normalised margin {optimise.margin(best.worst, limits):+.4f}", "",
+                  f"Etched coils: {etched}.", ""]
         lines += corner_table(best) + [""]
+    plain = best_of([record for record in records if record.document is not None and not etched_coils(record)],
+                    limits)
+    lines += ["## Best with no etched coil beside the best overall", ""]
+    for title, record in (("Best overall", chosen), ("Best with no etched coil", plain)):
+        if record is None:
+            lines += [f"{title}: no candidate meets the current, its constraint, K and mu.", ""]
+            continue
+        etched = ", ".join(etched_coils(record)) or "none"
+        lines += [f"### {title}: the {record.arrangement}, least normalised margin "
+                  f"{optimise.margin(record.worst, limits):+.4f}, etched coils {etched}", ""]
+        lines += corner_table(record) + [""]
+    if chosen is not None and plain is not None:
+        lines += [f"Etching is worth {optimise.margin(chosen.worst, limits) - optimise.margin(plain.worst, limits):+.4f} "
+                  "of least normalised margin in this run, read at the etched model's conservative end (oxide "
+                  "kept under the cavity).", ""]
+    lines += ["## Restarts from each arrangement's best point", ""]
+    lines += restart_lines(restarts, len(limits)) + [""]
     lines += ["## Options drawn", "",
               "Built candidates of both phases by arrangement, with how many took each option; a candidate "
               "whose point the bounds refused is not counted.", ""]
@@ -189,11 +245,13 @@ def report(args, arguments, speed, phases, records, front, chosen, limits, bound
     short = optimise.shortfall(chosen.worst, limits)
     binding = [f"{row} ({value:+.4f})" for row, value in sorted(short.items(), key=lambda item: -item[1]) if value > -0.05]
     lines += ["", "## Chosen point", "",
-              f"The {chosen.arrangement}, the front member with the largest least normalised margin "
-              f"({optimise.margin(chosen.worst, limits):+.4f}). IIP3 was not run on the front; the ip3 bench "
-              "takes about half an hour a corner in its 1 MHz form and no shorter form is built.", ""]
+              f"The {chosen.arrangement}, of the candidates of every phase that meet the current, its constraint, K "
+              "and mu, the one with the largest least normalised margin "
+              f"({optimise.margin(chosen.worst, limits):+.4f}). IIP3 was not run in the search; the ip3 bench "
+              "takes about half an hour a corner in its 1 MHz form, and the datasheet gives it for this point.",
+              ""]
     lines += corner_table(chosen)
-    lines += [""] + current_lines(chosen, bounds)
+    lines += ["", "### Total current", ""] + current_lines(chosen, bounds)
     lines += ["", "Rows that bind, with their normalised shortfall (positive misses): " + (", ".join(binding) or "none")
               + ".", "", "Variables within 2 % of a bound: " + ("; ".join(near_bounds(bounds, chosen)) or "none") + ".",
               ""]
@@ -206,6 +264,8 @@ def main(argv=None):
     parser.add_argument("--trials", type=int, default=200, help="optuna trials for each arrangement")
     parser.add_argument("--population", type=int, default=24)
     parser.add_argument("--generations", type=int, default=10)
+    parser.add_argument("--restarts", type=int, default=2, help="restarts from each arrangement's best point")
+    parser.add_argument("--restart-evaluations", type=int, default=30, help="evaluations of each restart")
     parser.add_argument("--seed", type=int, default=20261224)
     parser.add_argument("--jobs", type=int, default=0, help="workers; 0 takes every core")
     parser.add_argument("--corners", default="", help="comma-separated corner names; all locked corners by default")
@@ -230,7 +290,8 @@ def main(argv=None):
             raise optimise.OptimiseError(f"no locked corner {', '.join(unknown)}")
         corner_set = {name: every[name] for name in names}
         args.corner_names = names
-        for name, value in (("trials", args.trials), ("population", args.population), ("generations", args.generations)):
+        for name, value in (("trials", args.trials), ("population", args.population), ("generations", args.generations),
+                            ("restarts", args.restarts), ("restart-evaluations", args.restart_evaluations)):
             if value < 1:
                 raise optimise.OptimiseError(f"--{name} must be at least 1")
     except (bounds_module.BoundsError, specification.SpecError, optimise.OptimiseError) as error:
@@ -245,7 +306,7 @@ def main(argv=None):
 
     start, core = time.monotonic(), optimise._children_seconds()
     first = optimise.phase_one(bounds, spec, corner_set, args.trials, args.seed, args.jobs, work / "one", progress)
-    phases["optuna"] = (len(first), time.monotonic() - start, optimise._children_seconds() - core)
+    phases["optuna"] = (len(first), evaluated(first), time.monotonic() - start, optimise._children_seconds() - core)
 
     starts = {}
     for arrangement in bounds.arrangements:
@@ -254,19 +315,31 @@ def main(argv=None):
     start, core = time.monotonic(), optimise._children_seconds()
     second = optimise.phase_two(bounds, spec, corner_set, starts, args.population, args.generations, args.seed,
                                 args.jobs, work / "two", progress)
-    phases["NSGA-II"] = (len(second), time.monotonic() - start, optimise._children_seconds() - core)
+    phases["NSGA-II"] = (len(second), evaluated(second), time.monotonic() - start, optimise._children_seconds() - core)
 
-    front = optimise.pareto(first + second)
-    if not front:
-        print("error: no feasible candidate", file=sys.stderr)
+    best_points = {}
+    for arrangement in bounds.arrangements:
+        own = [record for record in first + second if record.arrangement == arrangement and record.error is None]
+        if own:
+            best_points[arrangement] = min(own, key=lambda record: record.cost)
+    start, core = time.monotonic(), optimise._children_seconds()
+    third, restarts = optimise.phase_three(bounds, spec, corner_set, best_points, args.restarts,
+                                           args.restart_evaluations, args.seed, args.jobs, work / "three", progress)
+    phases["restarts"] = (len(third), evaluated(third), time.monotonic() - start, optimise._children_seconds() - core)
+
+    every_record = first + second + third
+    front = optimise.pareto(every_record)
+    chosen = best_of(every_record, limits)
+    if chosen is None:
+        print("error: no candidate meets the current, its constraint, K and mu", file=sys.stderr)
         return 1
-    chosen = max(front, key=lambda record: optimise.margin(record.worst, limits))
 
     header = [
-        f"Written by hespeak size (hespeak/size.py), seed {args.seed}: {len(first)} optuna and {len(second)} NSGA-II",
-        f"evaluations at {', '.join(names)}. The chosen point of the Pareto front, least normalised margin",
-        f"{optimise.margin(chosen.worst, limits):+.4f}; doc/sizing_run.md gives the run. Lengths in um; coil",
-        "targets are what the own spiral model gives for the geometry.",
+        f"Written by hespeak size (hespeak/size.py), seed {args.seed}: {len(first)} optuna, {len(second)} NSGA-II",
+        f"and {len(third)} restart candidates at {', '.join(names)}. Of the candidates that meet the current rows,",
+        f"K and mu, the one with the largest least normalised margin ({optimise.margin(chosen.worst, limits):+.4f});",
+        "doc/sizing_run.md gives the run. Lengths in um; coil targets are what the own spiral model gives",
+        "for the geometry.",
     ]
     sizing_path = Path(args.sizing)
     sizing_path.write_text(toml_text(chosen.document, header), encoding="utf-8")
@@ -275,13 +348,18 @@ def main(argv=None):
     except SizingError as error:
         print(f"error: the written sizing is refused: {error}", file=sys.stderr)
         return 1
-    Path(args.report).write_text(report(args, arguments, speed, phases, first + second, front, chosen, limits, bounds),
-                                 encoding="utf-8")
+    Path(args.report).write_text(report(args, arguments, speed, phases, every_record, front, chosen, limits, bounds,
+                                        restarts), encoding="utf-8")
     (work / "records.json").write_text(json.dumps([
         {"phase": record.phase, "arrangement": record.arrangement, "values": record.values, "cost": record.cost,
          "error": record.error,
          "worst": {key: list(value) for key, value in (record.worst or {}).items()}}
-        for record in first + second], indent=1, default=str) + "\n", encoding="utf-8")
+        for record in every_record], indent=1, default=str) + "\n", encoding="utf-8")
+    gaps = coverage_gaps(every_record, bounds)
+    for gap in gaps:
+        print(f"{'error' if args.require_coverage else 'note'}: {gap}", file=sys.stderr)
+    if args.require_coverage and gaps:
+        return 1
     print(f"wrote {sizing_path} and {args.report} ({chosen.arrangement}, "
           f"margin {optimise.margin(chosen.worst, limits):+.4f})")
     return 0 if math.isfinite(optimise.margin(chosen.worst, limits)) else 1
