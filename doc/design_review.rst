@@ -60,11 +60,12 @@ is not built yet, the key it carries in the project's open-items list is given i
        still 2.30 % at 600 um, before the reference and mirror add theirs.
      - High
      - The spread is budgeted term by term from the kit's coefficients. M1 and the replica are
-       repeated instances, the replica carries the reference core's current or a longer L at the
+       repeated instances where the specification allows, the replica carries the reference core's current or a longer L at the
        same VGS, and the PMOS mirror and core devices are long-channel.
      - ``hespeak/mismatch.py`` budgets the spread term by term (``tests/test_mismatch.py``), and
        ``tests/cases/study/bias.py`` compares the budget with a 200-sample Monte Carlo of the
-       schematic reference. M1 is three repeated instances. Still open: ``lna:spec:id_spread``,
+       schematic reference. M1 is one six-finger device (R24), so the budget takes its whole
+       length draw. Still open: ``lna:spec:id_spread``,
        ``hespeak:cell:bias_cgm``.
    * - R5, 40-sample estimate
      - With 40 samples the sample sigma has an 11 % relative error. A true 3.6 % spread passes

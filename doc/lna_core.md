@@ -89,18 +89,25 @@ RF and the decoupling bank to its right, and CDRAIN sits on M2's drain lead betw
 L1,2. The capacitors grow away from the other leads, and the nets below them are placed from the
 sizes, so larger capacitors push those nets down rather than run into them.
 
-M2 sits under the drain lead of L1,2, so its drain node stays short and adds little to C1. The
-three M1 instances stand in a row to its left inside one closed ring of ptap1 segments, 1 um wide
-and 1 um outside the PCells' own guard rings, with Metal1 drawn over the whole ring because the
-segments' own Metal1 leaves notches at the corners. Each M1 is strapped to the outer ring from below
+M2 sits under the drain lead of L1,2, or of the make-up coil LM where the sizing has one, so
+its drain node stays short and adds little to C1. LM stands in the coil row between L1,2 and
+LL, and its far lead joins the first lead of L1,2 on the TopMetal2 tap row. M1, one device of
+six gate fingers, stands to M2's left inside one closed ring of ptap1 segments, 1 um wide and
+1 um outside the PCells' own guard rings, with Metal1 drawn over the whole ring because the
+segments' own Metal1 leaves notches at the corners. M1 is strapped to the outer ring from below
 and M2 from its left, on Metal2 with Via1 at both ends. A Metal1 strap would make a PCell ring
 part of the outer ring's polygon, and the kit's LVS deck can then split that polygon with the
-PCell ring's hole filled in, which shorts the transistor's gate and drain to VSS. The source strips of each M1 are tied to
-its PCell guard ring, one Metal3 bar joins every M1 drain to M2's source, and each M1 gate drops on
-Metal2 to the gate net. The long nets run on the upper metals: the gate net (G1) on Metal5 from CB,
-the feedback node between RF and CF (NRF) on Metal4, the output coil's tap to LL on TopMetal2, and
-the VDD bus on TopMetal2 along the bottom edge. The bottom plates of CPAD, CTAP and CDRAIN reach the
-ptap1 rail along the bottom on Metal5.
+PCell ring's hole filled in, which shorts the transistor's gate and drain to VSS. M1's source
+strips are tied to its PCell guard ring, one Metal3 bar joins M1's drain to M2's source, and M1's
+gate drops on Metal2 to the gate net. In the gate-on-tap arrangement CB hangs from the centre
+tap of L3,4 and CF from its far lead, the other way round from the paper order. The long nets run
+on the upper metals: the gate net (G1) on Metal5 from CB, the feedback node between RF and CF
+(NRF) on Metal4, the output coil's tap to LL on TopMetal2, and the VDD bus on TopMetal2 along the
+bottom edge. The decoupling bank's MIMs share a Metal5 bus behind the damping rppd, and the
+undamped bypass MIM beside them has its bottom plate on the rail. The bottom plates of CPAD, CTAP
+and CDRAIN reach the ptap1 rail along the bottom on Metal5. A coil that the sizing marks as
+etched has LBE drawn under it (the PCell's `subE`), and `make check-lbe` holds the drawn LBE to
+the sizing.
 
 The kit's rfnmos PCell leaves its source and drain Metal2 strips unjoined, so Metal3 bars with
 Via2 join the sources and the drains of each device. The gate is taken from the bottom side of
