@@ -169,7 +169,7 @@ def best_of(records, limits):
     return max(admitted, key=lambda record: optimise.margin(record.worst, limits)) if admitted else None
 
 
-def restart_lines(restarts, limits_count):
+def restart_lines(restarts):
     beat = sum(1 for item in restarts if item.beat)
     lines = [f"{beat} of {len(restarts)} restarts beat their start point.", "",
              "| Arrangement | Restart | First step | Evaluations | Start cost | Best cost | Beat its start |",
@@ -230,7 +230,7 @@ def report(args, arguments, speed, phases, records, front, chosen, limits, bound
                   "of least normalised margin in this run, read at the etched model's conservative end (oxide "
                   "kept under the cavity).", ""]
     lines += ["## Restarts from each arrangement's best point", ""]
-    lines += restart_lines(restarts, len(limits)) + [""]
+    lines += restart_lines(restarts) + [""]
     lines += ["## Options drawn", "",
               "Built candidates of both phases by arrangement, with how many took each option; a candidate "
               "whose point the bounds refused is not counted.", ""]

@@ -158,3 +158,118 @@ def test_longer_reference_draws_less_as_the_constant_gm_law_says(operating_point
     base = optimise.crossing_current(folders["op"])
     longer = optimise.crossing_current(folders["longer"])
     assert 1 / 1.2 ** 2 < longer / base < 1 / 1.2
+
+
+# restarts and the chosen point
+
+def worst_of(s21=11.0, s11=-11.0, nf=4.0, idd=3.0, budget=3.5, k=1.5, mu=1.2):
+    return {"s21_min_db": (s21, "tt"), "s11_max_db": (s11, "tt"), "nf_max_db": (nf, "tt"), "idd_ma": (idd, "tt"),
+            "k_min": (k, "tt"), "mu_min": (mu, "tt"), "idd_budget_ma": (budget, "crossing")}
+
+
+def scored(worst, arrangement="paper order", error=None, cost=0.0):
+    return optimise.Record("one", arrangement, {}, {"arrangement": arrangement}, {}, worst, error, cost)
+
+
+@pytest.fixture(scope="module")
+def limits():
+    from hespeak import bounds
+
+    return optimise.search_limits(bounds.load())
+
+
+@pytest.mark.parametrize("workers, jobs, batch", [(8, 5, 3), (2, 2, 1), (4, 5, 1), (16, 5, 6)])
+def test_batch_keeps_the_pool_busy(workers, jobs, batch):
+    assert optimise.batch_size(workers, jobs) == batch
+
+
+def test_batch_of_no_workers_fails():
+    with pytest.raises(optimise.OptimiseError):
+        optimise.batch_size(0, 5)
+
+
+@pytest.mark.parametrize("budget, admitted", [(4.001, False), (3.999, True)])
+def test_admissible_just_past_and_within_the_current_constraint(limits, budget, admitted):
+    assert optimise.admissible(scored(worst_of(budget=budget)), limits) is admitted
+
+
+@pytest.mark.parametrize("change", [{"idd": 4.01}, {"k": 0.99}, {"mu": 0.999}])
+def test_admissible_refuses_each_penalty_row(limits, change):
+    assert not optimise.admissible(scored(worst_of(**change)), limits)
+
+
+def test_admissible_refuses_a_failed_run(limits):
+    assert not optimise.admissible(scored(worst_of(), error="rf tt: no output"), limits)
+
+
+def test_an_rf_row_miss_is_still_admissible(limits):
+    assert optimise.admissible(scored(worst_of(s21=5.0, nf=6.0)), limits)
+
+
+def test_neighbours_stay_in_the_cube_and_keep_choices_mostly():
+    import random
+
+    from hespeak import bounds
+
+    variables = bounds.variables(bounds.load(), "paper order")
+    start = [0.999 if not variable.choices else 0.25 for variable in variables]
+    points = optimise.neighbours(variables, start, 0.2, 200, random.Random(1))
+    assert all(0.0 <= x <= 1.0 for point in points for x in point)
+    kept = [point[index] == 0.25 for point in points for index, variable in enumerate(variables) if variable.choices]
+    assert 0.8 < sum(kept) / len(kept) < 0.97
+
+
+def test_neighbours_without_a_step_stay_put():
+    import random
+
+    from hespeak import bounds
+
+    variables = [variable for variable in bounds.variables(bounds.load(), "paper order") if not variable.choices]
+    start = [0.5] * len(variables)
+    assert optimise.neighbours(variables, start, 0.0, 3, random.Random(2)) == [start] * 3
+
+
+def fake_evaluations(target):
+    """evaluate_many stand-in whose cost is the distance of m1.w_um from target, in um."""
+    def evaluate_many(points, bounds, spec, corner_set, folder, workers, phase):
+        return [optimise.Record(phase, arrangement, dict(values), {"arrangement": arrangement}, {}, worst_of(),
+                                None, abs(values["m1.w_um"] - target)) for arrangement, values in points]
+    return evaluate_many
+
+
+def test_restart_moves_towards_a_better_point_and_says_it_beat_its_start(monkeypatch):
+    from hespeak import bounds
+
+    read = bounds.load()
+    variables = bounds.variables(read, "paper order")
+    values = {variable.name: optimise._middle(variable) for variable in variables}
+    values["m1.w_um"] = 60.0
+    start = optimise.Record("two", "paper order", values, {}, {}, worst_of(), None, abs(60.0 - 150.0))
+    monkeypatch.setattr(optimise, "evaluate_many", fake_evaluations(150.0))
+    records, restarts = optimise.phase_three(read, None, {"tt": None}, {"paper order": start}, 2, 40, 7, 2, "unused",
+                                             lambda line: None)
+    assert len(records) == 80 and [item.evaluations for item in restarts] == [40, 40]
+    assert all(item.beat and item.best_cost < 60.0 for item in restarts)
+
+
+def test_restart_that_finds_nothing_better_did_not_beat_its_start(monkeypatch):
+    from hespeak import bounds
+
+    read = bounds.load()
+    variables = bounds.variables(read, "gate on tap")
+    values = {variable.name: optimise._middle(variable) for variable in variables}
+    start = optimise.Record("two", "gate on tap", values, {}, {}, worst_of(), None, -1.0)
+    monkeypatch.setattr(optimise, "evaluate_many", fake_evaluations(0.0))
+    _, restarts = optimise.phase_three(read, None, {"tt": None}, {"gate on tap": start}, 1, 6, 7, 2, "unused",
+                                       lambda line: None)
+    assert [item.beat for item in restarts] == [False] and restarts[0].best_cost == -1.0
+
+
+def test_arrangement_without_a_feasible_start_runs_no_restart(monkeypatch):
+    from hespeak import bounds
+
+    monkeypatch.setattr(optimise, "evaluate_many", fake_evaluations(0.0))
+    failed = optimise.Record("one", "paper order", {}, None, None, None, "refused", optimise.INFEASIBLE)
+    records, restarts = optimise.phase_three(bounds.load(), None, {"tt": None}, {"paper order": failed}, 2, 4, 7, 2,
+                                             "unused", lambda line: None)
+    assert records == [] and restarts == []
