@@ -285,78 +285,97 @@ Coils of design/lna_sizing.toml, at 27 C unless a temperature is given.
 
 ### pad coil (lpad, inductor2)
 
-w = 2.93 um, s = 2.1 um, d = 54.64 um, 2 turns, outer diameter 70.6 um. Target 0.5087 nH; the model gives 0.438 nH at low frequency (leads 20.9 pH) and resonates at 70.5 GHz with LB on ground.
+w = 9.55 um, s = 2.1 um, d = 89.01 um, 2 turns, outer diameter 131.4 um. Target 0.6867 nH; the model gives 0.687 nH at low frequency (leads 25.2 pH) and resonates at 35.4 GHz with LB on ground.
 
-DC resistance 6.44 ohm: TopMetal2 1.51, TopMetal1 0.53, TopVia2 4.40. Oxide capacitance 27.7 fF, interwinding 4.8 fF, silicon 3632 ohm and 15.3 fF to the back side.
+DC resistance 1.32 ohm: TopMetal2 0.80, TopMetal1 0.24, TopVia2 0.28. Oxide capacitance 64.9 fF, interwinding 10.1 fF, silicon 1905 ohm and 28.4 fF to the back side.
 
 | f (GHz) | L (nH) | R (ohm) | Q | paper's measured Q |
 |---|---|---|---|---|
-| 3 | 0.422 | 7.08 | 1.12 | none |
-| 4 | 0.414 | 7.44 | 1.40 | none |
-| 5 | 0.406 | 7.79 | 1.64 | none |
-| 6 | 0.400 | 8.12 | 1.86 | none |
-| 7 | 0.395 | 8.41 | 2.06 | none |
-| 8 | 0.390 | 8.67 | 2.26 | none |
+| 3 | 0.684 | 1.67 | 7.72 | none |
+| 4 | 0.683 | 1.87 | 9.16 | none |
+| 5 | 0.684 | 2.08 | 10.31 | none |
+| 6 | 0.686 | 2.29 | 11.29 | none |
+| 7 | 0.690 | 2.49 | 12.19 | none |
+| 8 | 0.696 | 2.69 | 13.02 | none |
 
-Q at 5 GHz: 2.03 at -40 C, 1.64 at 27 C, 1.41 at 85 C.
+Q at 5 GHz: 12.28 at -40 C, 10.31 at 27 C, 9.17 at 85 C.
 
-Over LBE it would give Q 1.64 (oxide kept) to 1.65 (oxide removed) at 5 GHz and a self-resonance of 61.5 GHz to 121.2 GHz. These etched figures rest on the etched-substrate equations alone.
+Over LBE it would give Q 10.37 (oxide kept) to 10.60 (oxide removed) at 5 GHz and a self-resonance of 30.3 GHz to 62.2 GHz. These etched figures rest on the etched-substrate equations alone.
 
 ### L3,4 (l34, inductor3)
 
-w = 6.77 um, s = 2.1 um, d = 265.66 um, 4 turns, outer diameter 332.4 um. Target 9.7483 nH; the model gives 9.135 nH at low frequency (leads 59.4 pH) and resonates at 4.7 GHz with LB on ground.
+w = 4.8 um, s = 2.1 um, d = 186.87 um, 4 turns, outer diameter 237.9 um. Target 6.3026 nH; the model gives 6.303 nH at low frequency (leads 53.6 pH) and resonates at 6.9 GHz with LB on ground.
 
-DC resistance 7.82 ohm: TopMetal2 6.31, TopMetal1 0.53, TopVia2 0.98. Oxide capacitance 205.4 fF, interwinding 88.3 fF, silicon 718 ohm and 74.2 fF to the back side. Halves coupled with k = 0.794 (filament sum 0.801), against the sizing's target of 0.7937.
+DC resistance 9.14 ohm: TopMetal2 6.31, TopMetal1 0.63, TopVia2 2.20. Oxide capacitance 126.6 fF, interwinding 60.2 fF, silicon 1033 ohm and 51.8 fF to the back side. Halves coupled with k = 0.789 (filament sum 0.799), against the sizing's target of 0.7885.
 
 | f (GHz) | L (nH) | R (ohm) | Q | paper's measured Q |
 |---|---|---|---|---|
-| 3 | 15.371 | 44.52 | 6.51 | 11.5 to 13.9 |
-| 4 | 31.018 | 272.12 | 2.86 | 11.5 to 13.9 |
-| 5 | -43.025 | 888.79 | -1.52 | 11.5 to 13.9 |
-| 6 | -13.663 | 82.86 | -6.22 | 11.5 to 13.9 |
-| 7 | -7.259 | 28.94 | -11.03 | 11.5 to 13.9 |
-| 8 | -4.696 | 14.88 | -15.86 | 11.5 to 13.9 |
+| 3 | 7.683 | 19.79 | 7.32 | 11.5 to 13.9 |
+| 4 | 9.275 | 35.01 | 6.66 | 11.5 to 13.9 |
+| 5 | 12.632 | 78.89 | 5.03 | 11.5 to 13.9 |
+| 6 | 21.983 | 307.98 | 2.69 | 11.5 to 13.9 |
+| 7 | -13.559 | 2849.30 | -0.21 | 11.5 to 13.9 |
+| 8 | -17.485 | 246.39 | -3.57 | 11.5 to 13.9 |
 
-Q at 5 GHz: -1.57 at -40 C, -1.52 at 27 C, -1.48 at 85 C.
+Q at 5 GHz: 5.80 at -40 C, 5.03 at 27 C, 4.56 at 85 C.
 
-Over LBE it would give Q -10.42 (oxide kept) to 4.85 (oxide removed) at 5 GHz and a self-resonance of 4.1 GHz to 5.6 GHz. These etched figures rest on the etched-substrate equations alone.
+Over LBE it would give Q 4.73 (oxide kept) to 8.91 (oxide removed) at 5 GHz and a self-resonance of 6.2 GHz to 8.3 GHz. These etched figures rest on the etched-substrate equations alone.
+
+### make-up coil (lm, inductor2)
+
+w = 9.02 um, s = 2.1 um, d = 172.81 um, 1 turns, outer diameter 190.8 um. Target 0.4344 nH; the model gives 0.434 nH at low frequency (leads 17.1 pH) and resonates at 41.9 GHz with LB on ground (over LBE, oxide kept; the table below is at that end too).
+
+DC resistance 0.82 ohm: TopMetal2 0.82, TopMetal1 0.00, TopVia2 0.00. Oxide capacitance 72.5 fF, interwinding 0.0 fF, silicon 1299 ohm and 41.4 fF to the back side.
+
+| f (GHz) | L (nH) | R (ohm) | Q | paper's measured Q |
+|---|---|---|---|---|
+| 3 | 0.430 | 1.10 | 7.33 | none |
+| 4 | 0.427 | 1.27 | 8.49 | none |
+| 5 | 0.426 | 1.43 | 9.38 | none |
+| 6 | 0.425 | 1.58 | 10.17 | none |
+| 7 | 0.426 | 1.72 | 10.91 | none |
+| 8 | 0.427 | 1.84 | 11.64 | none |
+
+Q at 5 GHz: 10.88 at -40 C, 9.38 at 27 C, 8.52 at 85 C.
+
+It is drawn over LBE. At the two ends of the bracket it gives Q 9.38 (oxide kept) to 9.53 (oxide removed) at 5 GHz and a self-resonance of 41.9 GHz to none below 1000 GHz. These etched figures rest on the etched-substrate equations alone.
 
 ### L1,2 (l12, inductor3)
 
-w = 5.08 um, s = 2.1 um, d = 128.56 um, 4 turns, outer diameter 181.8 um. Target 4.4176 nH; the model gives 4.052 nH at low frequency (leads 54.4 pH) and resonates at 10.2 GHz with LB on ground.
+w = 7.23 um, s = 2.1 um, d = 172.29 um, 2 turns, outer diameter 205.4 um. Target 1.5195 nH; the model gives 1.519 nH at low frequency (leads 32.4 pH) and resonates at 22.1 GHz with LB on ground.
 
-DC resistance 7.12 ohm: TopMetal2 4.32, TopMetal1 0.61, TopVia2 2.20. Oxide capacitance 96.6 fF, interwinding 43.2 fF, silicon 1365 ohm and 39.4 fF to the back side. Halves coupled with k = 0.761 (filament sum 0.774), against the sizing's target of 0.7612.
+DC resistance 2.63 ohm: TopMetal2 1.86, TopMetal1 0.28, TopVia2 0.49. Oxide capacitance 93.5 fF, interwinding 16.6 fF, silicon 1204 ohm and 44.6 fF to the back side. Halves coupled with k = 0.602 (filament sum 0.625), against the sizing's target of 0.6024.
 
 | f (GHz) | L (nH) | R (ohm) | Q | paper's measured Q |
 |---|---|---|---|---|
-| 3 | 4.396 | 11.09 | 7.47 | 8.8 to 10.7 |
-| 4 | 4.720 | 14.71 | 8.06 | 8.8 to 10.7 |
-| 5 | 5.226 | 20.59 | 7.97 | 8.8 to 10.7 |
-| 6 | 6.028 | 30.94 | 7.35 | 8.8 to 10.7 |
-| 7 | 7.376 | 51.90 | 6.25 | 8.8 to 10.7 |
-| 8 | 9.934 | 105.65 | 4.73 | 8.8 to 10.7 |
+| 3 | 1.531 | 3.52 | 8.19 | 8.8 to 10.7 |
+| 4 | 1.544 | 4.09 | 9.49 | 8.8 to 10.7 |
+| 5 | 1.564 | 4.72 | 10.40 | 8.8 to 10.7 |
+| 6 | 1.594 | 5.43 | 11.07 | 8.8 to 10.7 |
+| 7 | 1.633 | 6.21 | 11.56 | 8.8 to 10.7 |
+| 8 | 1.683 | 7.12 | 11.89 | 8.8 to 10.7 |
 
-Q at 5 GHz: 9.41 at -40 C, 7.97 at 27 C, 7.12 at 85 C.
+Q at 5 GHz: 12.26 at -40 C, 10.40 at 27 C, 9.32 at 85 C.
 
-Over LBE it would give Q 8.24 (oxide kept) to 9.99 (oxide removed) at 5 GHz and a self-resonance of 9.0 GHz to 12.3 GHz. These etched figures rest on the etched-substrate equations alone.
+Over LBE it would give Q 10.66 (oxide kept) to 11.26 (oxide removed) at 5 GHz and a self-resonance of 18.3 GHz to 32.6 GHz. These etched figures rest on the etched-substrate equations alone.
 
 ### LL (ll, inductor2)
 
-w = 7.99 um, s = 2.1 um, d = 269.93 um, 3 turns, outer diameter 326.3 um. Target 5.7317 nH; the model gives 5.361 nH at low frequency (leads 51.5 pH) and resonates at 6.4 GHz with LB on ground.
+w = 7.94 um, s = 2.1 um, d = 178.47 um, 3 turns, outer diameter 234.5 um. Target 3.3007 nH; the model gives 3.301 nH at low frequency (leads 51.4 pH) and resonates at 9.8 GHz with LB on ground.
 
-DC resistance 4.79 ohm: TopMetal2 3.99, TopMetal1 0.38, TopVia2 0.41. Oxide capacitance 186.2 fF, interwinding 57.7 fF, silicon 734 ohm and 72.6 fF to the back side.
+DC resistance 3.56 ohm: TopMetal2 2.76, TopMetal1 0.39, TopVia2 0.41. Oxide capacitance 131.0 fF, interwinding 39.5 fF, silicon 1049 ohm and 51.0 fF to the back side.
 
 | f (GHz) | L (nH) | R (ohm) | Q | paper's measured Q |
 |---|---|---|---|---|
-| 3 | 6.848 | 13.08 | 9.87 | 8 to 11.8 |
-| 4 | 8.713 | 27.27 | 8.03 | 8 to 11.8 |
-| 5 | 13.353 | 82.30 | 5.10 | 8 to 11.8 |
-| 6 | 31.786 | 794.84 | 1.51 | 8 to 11.8 |
-| 7 | -22.874 | 398.74 | -2.52 | 8 to 11.8 |
-| 8 | -9.171 | 67.13 | -6.87 | 8 to 11.8 |
+| 3 | 3.618 | 6.11 | 11.16 | 8 to 11.8 |
+| 4 | 3.915 | 8.54 | 11.53 | 8 to 11.8 |
+| 5 | 4.386 | 12.61 | 10.93 | 8 to 11.8 |
+| 6 | 5.151 | 20.16 | 9.63 | 8 to 11.8 |
+| 7 | 6.498 | 36.77 | 7.77 | 8 to 11.8 |
+| 8 | 9.290 | 86.09 | 5.42 | 8 to 11.8 |
 
-Q at 5 GHz: 5.70 at -40 C, 5.10 at 27 C, 4.72 at 85 C.
+Q at 5 GHz: 12.57 at -40 C, 10.93 at 27 C, 9.95 at 85 C.
 
-Over LBE it would give Q 4.56 (oxide kept) to 15.05 (oxide removed) at 5 GHz and a self-resonance of 5.6 GHz to 9.2 GHz. These etched figures rest on the etched-substrate equations alone.
+Over LBE it would give Q 12.03 (oxide kept) to 15.85 (oxide removed) at 5 GHz and a self-resonance of 8.7 GHz to 14.2 GHz. These etched figures rest on the etched-substrate equations alone.
 
 <!-- end of spiral report -->
