@@ -103,12 +103,15 @@ def problems(sizing, gds):
 
 # layouts that pass
 def test_committed_layout_passes(committed_gds):
+    sizing = load(COMMITTED)
+    coils = [name for name in ("lpad", "l34", "lm", "l12", "ll") if getattr(sizing, name) is not None]
+    etched = [name for name in coils if getattr(sizing, name).etched]
     result = check(COMMITTED, committed_gds)
 
     assert result.problems == []
-    assert result.coils == 4
-    assert result.etched == []
-    assert result.lbe_um2 == 0
+    assert result.coils == len(coils)
+    assert sorted(result.etched) == sorted(etched)
+    assert (result.lbe_um2 > 0) == bool(etched)
 
 
 def test_etched_case_passes(etched_gds):
@@ -142,8 +145,9 @@ def test_drawn_lbe_area_is_the_ind_octagon(etched_gds):
     assert check(ETCHED, etched_gds).lbe_um2 == pytest.approx(wanted, abs=0.01)
 
 
-@pytest.mark.parametrize(("name", "kind", "index"), [("lpad", "inductor2", 0), ("ll", "inductor2", 1),
-                                                     ("l34", "inductor3", 0), ("l12", "inductor3", 1)])
+@pytest.mark.parametrize(("name", "kind", "index"), [("lpad", "inductor2", 0), ("lm", "inductor2", 1),
+                                                     ("ll", "inductor2", 2), ("l34", "inductor3", 0),
+                                                     ("l12", "inductor3", 1)])
 def test_ind_width_of_each_committed_coil(committed_gds, name, kind, index):
     coil = getattr(load(COMMITTED), name)
     layout = db.Layout()

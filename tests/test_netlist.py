@@ -219,8 +219,12 @@ def test_m2_width_touches_only_xm2(good):
 
 # substrate etching
 def test_plain_coils_carry_no_etched_parameter(good, autotransformer, committed):
-    for sizing in (good, autotransformer, committed):
+    for sizing in (good, autotransformer):
         assert "etched" not in render(sizing)
+    etched = {f"X{name.upper()}" for name in ("lpad", "l34", "lm", "l12", "ll")
+              if getattr(committed, name) is not None and getattr(committed, name).etched}
+    marked = {line.split()[0] for line in render(committed).splitlines() if "etched" in line}
+    assert marked == etched
 
 
 def test_etched_coil_ends_its_line_with_etched(good):

@@ -65,9 +65,10 @@ def test_totals_are_not_sources(name):
 
 
 def test_coils_of_committed_cell():
-    cell = render(load(ROOT / "design" / "lna_sizing.toml"))
+    sizing = load(ROOT / "design" / "lna_sizing.toml")
+    drawn = tuple(f"x{name}" for name in ("lpad", "l34", "lm", "l12", "ll") if getattr(sizing, name) is not None)
 
-    assert noise_budget.coils_of(cell) == COILS
+    assert noise_budget.coils_of(render(sizing)) == drawn
 
 
 def test_device_total_is_not_a_source():
@@ -175,6 +176,7 @@ def test_committed_sizing_at_tt(tmp_path):
 
     assert 0.8 <= result.hand_ratio <= 1.25
     assert sum(result.parts.values()) == pytest.approx(result.total, rel=0.01)
-    assert result.coils == ("XLPAD", "XL34", "XL12", "XLL")
+    drawn = tuple(f"X{name.upper()}" for name in ("lpad", "l34", "lm", "l12", "ll") if getattr(sizing, name) is not None)
+    assert result.coils == drawn
     noise_budget.check(result)
     noise_budget.rows(result)

@@ -26,4 +26,5 @@ def test_makeup_coil_is_reported_where_the_sizing_has_one():
     text = spiral_report.report(str(Path(__file__).resolve().parent / "cases" / "sizing_options.toml"))
     assert "### make-up coil" in text
     assert text.index("### L3,4") < text.index("### make-up coil") < text.index("### L1,2")
-    assert "### make-up coil" not in spiral_report.report("design/lna_sizing.toml")
+    plain = Path(__file__).resolve().parent / "cases" / "sizing_good.toml"
+    assert "### make-up coil" not in spiral_report.report(str(plain))

@@ -348,13 +348,94 @@ coils about twice the capacitance, and L3,4 of this sizing resonates at 4.7 GHz 
 instead of 6.3 GHz. On the same sizing the schematic benches read S21 5.05 dB at slow_hot, S11
 -4.06 dB at fast_cold, NF 6.71 dB at slow_hot and IIP3 -0.56 dBm at hot_lowres (`make datasheet`
 and the ip3 run of doc/datasheet.md, commit ce91f00), against 7.22, -6.62, 5.86 and -1.28 with the
-first model. The third attempt searches with the current model.
+first model. The third attempt searched with the current model.
+
+## Third attempt: the whole family
+
+The third recorded attempt is one `hespeak size` run over the three arrangements and every
+option of the family: the make-up coil, the two-part decoupling bank, each coil etched or not
+(at the etched model's oxide-kept end) and the reference's rppd length, under the current
+constraint of review item R19. From seed 20261224 it ran 2,400 optuna trials for each
+arrangement, NSGA-II with 64 a generation for 50 generations on each, and four restarts of 300
+candidates from each arrangement's best point. 19,975 candidates ran at the four locked corners
+and the crossing, in 11.3 core-hours on eight cores ("Sizing run of lna_core", which gives the
+command). All twelve restarts beat their start point, but only by 0.006 to 0.034 of cost, so the
+run had settled.
+
+| Best of | Least normalised margin | S21 min (dB) | S11 max (dB) | NF max (dB) | Etched |
+|---|---|---|---|---|---|
+| paper order | -0.548 | 4.53 at slow_hot | -4.53 at slow_hot | 6.06 at slow_hot | L1,2 and LM |
+| gate on tap | -0.535 | 4.67 at slow_hot | -4.65 at slow_hot | 6.88 at slow_hot | none |
+| input autotransformer | -0.239 | 7.62 at slow_hot | -7.68 at fast_cold | 5.58 at slow_hot | LM |
+| input autotransformer, no coil etched | -0.294 | 7.06 at slow_hot | -7.39 at fast_cold | 5.61 at slow_hot | none |
+
+The committed sizing is the autotransformer with an etched make-up coil. On the schematic it
+misses S21 by 2.38 dB, S11 by 2.32 dB and NF by 1.08 dB, the three rows within a few hundredths
+of each other in normalised terms, while the current, K, mu and headroom hold. It draws 3.48 mA
+at hot_lowres and 3.61 mA at the crossing, which times 1 + 3 x 0.0333 is 3.97 mA against the
+4 mA constraint, so the current is spent. On the same coil model the second attempt's sizing
+read S21 5.05 dB, S11 -4.06 dB and NF 6.71 dB, so the wider search gained 2.6, 3.6 and 1.1 dB.
+The gate-on-tap arrangement came out no better than the paper order.
+
+Etching buys 0.056 of margin in this run, about 0.5 dB of S21, and only at the end of the
+bracket that the search used. With LM's oxide removed under the cavity the same sizing reads
+S21 6.82 dB at fast_cold, below the best plain candidate, because the output network was tuned
+with LM's oxide capacitance in it. The etched figures rest on the model's equations alone.
+
+### Noise budget at the binding corner
+
+The table splits the output noise at the worst in-band frequency by contributor, from the
+per-device vectors of ngspice's `.noise` on the rf bench, and gives each one's part of F - 1.
+Printed by `build/venv/bin/python tests/cases/study/noise_budget.py design/lna_sizing.toml`.
+
+| Contributor | tt, 27 C, 7.92 GHz | slow_hot, 85 C, 7.92 GHz |
+|---|---|---|
+| M1 channel | 0.669 | 0.822 |
+| M1 gate and substrate network | 0.424 | 0.534 |
+| M2 | 0.475 | 0.626 |
+| RF | 0.028 | 0.035 |
+| LPAD | 0.083 | 0.117 |
+| L3,4 | 0.196 | 0.273 |
+| LM | 0.010 | 0.015 |
+| L1,2 | 0.050 | 0.076 |
+| LL | 0.007 | 0.010 |
+| CB and RB | 0.004 | 0.005 |
+| bias reference | 0.003 | 0.003 |
+| other devices | 0.072 | 0.095 |
+| F - 1 | 2.021 | 2.610 |
+| NF (dB) | 4.80 | 5.58 |
+
+The sum agrees with the bench's own NF to 0.001 dB at both corners. As a hand check, RF's
+share was recomputed as 4kT/RF times the squared transfer from a 1 A current across RF to
+RFOUT, simulated in a separate AC run: 3.958e-20 V^2/Hz against ngspice's 3.958e-20 at
+slow_hot (RF = 414.8 ohm at 85 C). The script fails when the two differ by more than 25 %,
+and `tests/test_noise_budget.py` runs it at tt.
+
+NF binds at slow_hot at the top band edge. For 4.5 dB, F - 1 must fall from 2.61 to 1.82, a cut
+of 0.79 or 30 %. What the analysis points to:
+
+- M2 gives 0.63, more than any coil. Its noise reaches the output because the capacitance at
+  M1's drain shunts M1's signal current at 7.92 GHz, as the usual cascode analysis has it. M2 already sits at its 80 um bound. A coil
+  that resonates that node would remove most of the 0.63, but the plan's family has none.
+- M1's gate and substrate network gives 0.53, mostly the kit's fixed gate resistance of one
+  six-finger device. Review item R24 keeps M1 as one device, so only a narrower M1 lowers it,
+  and that also lowers gm at the same current.
+- The coils give 0.49 together, L3,4 alone 0.27. Halving every coil's series loss would save
+  about 0.25.
+- The bias cannot move. The current constraint holds with 0.03 mA to spare.
+- RF gives 0.03, so a larger RF would not help the noise.
+
+No single lever of the searched family closes the row. It takes M2's share and part of the
+coils' together: M2's 0.63 removed outright and a third of the coils' 0.49 would just do it. S21 and S11 miss by the same
+2.3 dB, traded through the feedback with RF near its 1 um low bound.
 
 ## Reproducing the figures
 
 | Command | Prints | Run time on eight cores |
 |---|---|---|
 | `make study` | the seed table, the bias corners, start-up and mismatch, the corner table and the noise tables of the committed sizing | about two minutes |
+| `hespeak size --trials 2400 --population 64 --generations 50 --restarts 4 --restart-evaluations 300 --jobs 8` | the third attempt and its report, then rewrites `design/lna_sizing.toml` | about two hours |
+| `build/venv/bin/python tests/cases/study/noise_budget.py design/lna_sizing.toml` | the noise budget at tt and slow_hot | seconds |
 | `make study-search` | both searches and the restart, then rewrites `design/lna_sizing.toml` | about three hours |
 | `build/venv/bin/python tests/cases/study/bias.py --options` | the replica options | under a minute |
 | `build/venv/bin/python tests/cases/study/bias_length.py` | the committed sizing's current at the locked corners and the crossing against the reference's rppd length, and the shortest length within the current constraint | about a minute |
@@ -366,10 +447,10 @@ Each ngspice run writes its own folder under `build/study/`. The search results 
 
 ## What was not run
 
-The supply lead, the ground lead and the coils' self-resonance and substrate loss are not in these
-benches, and no coil geometry was checked against a field solver or the kit's own estimate. The
-Monte Carlo ran at tt only. With M1 as one device, `bias.py` was run again for this document and
-`seed.py` for M1's gate resistance alone. The seed, search, corner and noise tables are those of
-the three-instance M1, and the replica options (`bias.py --options`) were not rerun. IIP3 was not simulated. The gate-on-tap arrangement and a
-make-up coil for unequal output halves were not searched. None of these figures is a sign-off
-figure.
+The first attempt's benches have ideal coils with no supply or ground lead, and its seed, search,
+corner and noise tables are those of the three-instance M1. With M1 as one device, `bias.py` was
+run again for this document and `seed.py` for M1's gate resistance alone, and the replica
+options (`bias.py --options`) were not rerun. The Monte Carlo ran at tt only. The third attempt
+judged candidates on the rf bench and the crossing's operating point alone, and IIP3 was run on
+its chosen point only (doc/datasheet.md). The noise budget was run at tt and slow_hot. None of
+these figures is a sign-off figure.
