@@ -1,11 +1,16 @@
 """Write doc/datasheet.md from the spec tables that signoff runs left behind.
 
     python -m hespeak.datasheet doc/datasheet.md "COMMAND" TABLE.md ["COMMAND" TABLE.md ...]
+    python -m hespeak.datasheet doc/datasheet.md --section "TITLE" "COMMAND" TABLE.md ... --section "TITLE" ...
+
+With --section, the runs that follow a title share one table under it.
 """
 
 import subprocess
 import sys
 from pathlib import Path
+
+from .sizing import load
 
 HEADER = """# lna_core datasheet
 
@@ -17,8 +22,7 @@ the block description "lna_core". Each row gives the worst value over the corner
 locked corners unless the run names one, and Where gives that corner. Nothing here is signed off:
 only a signoff run that ends in SIGNOFF PASS is, and the open items are in `signoff/pending`.
 
-{runs}
-At commit {commit}{dirty}, with {version}.
+{runs}{etched}At commit {commit}{dirty}, with {version}.
 
 """
 
@@ -46,21 +50,67 @@ def read_table(path):
     return lines[2:]
 
 
+SIZING = Path(__file__).resolve().parent.parent / "design" / "lna_sizing.toml"
+COILS = {"lpad": "LPAD", "l34": "L3,4", "lm": "LM", "l12": "L1,2", "ll": "LL"}
+
+
+def etched_note(path):
+    """The paragraph that a sizing with etched coils needs, or nothing."""
+    sizing = load(path)
+    etched = [label for name, label in COILS.items() if getattr(sizing, name) is not None and getattr(sizing, name).etched]
+    if not etched:
+        return ""
+    return (f"The sizing etches {' and '.join(etched)}, so every figure rests on the etched model's stated equations "
+            "alone, with no field solver or measurement behind them (\"Own spiral model for the kit's coils\", "
+            "section \"Substrate etching\"). Where the runs cover both ends of the model's bracket, each end has "
+            "its own table.\n\n")
+
+
+def sections_of(argv):
+    """[(title or None, [(command, table), ...])] from the arguments after the output."""
+    sections, current = [], None
+    items = list(argv)
+    while items:
+        if items[0] == "--section":
+            if len(items) < 2:
+                raise ValueError("--section needs a title")
+            current = (items[1], [])
+            sections.append(current)
+            items = items[2:]
+            continue
+        if len(items) < 2 or items[1] == "--section":
+            raise ValueError(f"run {items[0]!r} has no table")
+        if current is None:
+            current = (None, [])
+            sections.append(current)
+        current[1].append((items[0], items[1]))
+        items = items[2:]
+    if not sections or any(not runs for _, runs in sections):
+        raise ValueError("every section needs at least one run and its table")
+    return sections
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) < 3 or len(argv) % 2 == 0:
+    if len(argv) < 3:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    output, pairs = Path(argv[0]), list(zip(argv[1::2], argv[2::2]))
+    output = Path(argv[0])
     try:
-        rows = [row for _, table in pairs for row in read_table(table)]
+        sections = sections_of(argv[1:])
+        tables = [(title, runs, [row for _, table in runs for row in read_table(table)]) for title, runs in sections]
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     commit, dirty, version = describe(output.resolve().parent.parent)
-    runs = "".join(f"Run: `{command}`.\n" for command, _ in pairs)
-    table = "\n".join([TABLE_HEAD, "|---|---|---|---|---|---|---|---|", *rows])
-    output.write_text(HEADER.format(runs=runs, commit=commit, dirty=dirty, version=version) + table + "\n",
+    body = []
+    for title, runs, rows in tables:
+        if title:
+            body += [f"## {title}", ""]
+        body += [f"Run: `{command}`." for command, _ in runs] + [""]
+        body += [TABLE_HEAD, "|---|---|---|---|---|---|---|---|", *rows, ""]
+    text = HEADER.format(runs="", etched=etched_note(SIZING), commit=commit, dirty=dirty, version=version)
+    output.write_text(text + "\n".join(body),
                       encoding="utf-8")
     print(f"wrote {output}")
     return 0
