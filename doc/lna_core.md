@@ -22,7 +22,7 @@ supply lead below the band.
 Because the kit's `inductor3` is symmetric, the sizing may put a make-up coil LM (`inductor2`) in
 series between M2's drain and L1,2 when it wants unequal halves. LM takes a share of the output
 coil's inductance and L1,2 is redrawn for the rest, so the output network keeps its total. The
-committed sizing has none.
+committed sizing has one, 0.43 nH over LBE.
 
 Sizes live only in `design/lna_sizing.toml`; `make netlist` writes `cells/lna_core.spice` from
 them and `make layout` draws `build/gds/lna_core.gds`. The sizing's `[bias]` table gives the rppd

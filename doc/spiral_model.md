@@ -224,8 +224,8 @@ at 190.30 um across, so at an outer diameter of about 130 um. LBE.b1 caps the ar
 250,000 um² (549 um across), but GFil.i caps the no-fill octagon that the PCell draws over the
 same outline at 400 um across, for every coil, so the outer diameter of any coil stays under
 about 340 um. The sizing reader refuses an etched coil under 30,000 um² of LBE and any coil over
-400 um of IND. Of the committed coils, the pad coil is too small to be etched and the other three
-could be.
+400 um of IND. Of the committed coils, only the make-up coil LM is etched (52,137 um² of LBE as
+`make check-lbe` measures it). The pad coil, at 131.4 um across, is just too small to be etched.
 
 The kit's own deck does not read LBE.b2 as it is worded. Its maximal deck codes the rule as an
 area under 250,000 um², and flags the one-coil cell of `tests/test_lbe_drc.py` (the p13 coil with
@@ -259,11 +259,11 @@ fit of `inductor3` has no field-solver data behind it.
 
 ## Coils of the LNA
 
-The committed sizing comes from `hespeak size`, which searched each coil's w, d and turns
-through the first version of this model ("Sizing run of lna_core"). The coil table below is
-generated for that sizing with the current model. The large coils now resonate much lower: L3,4
-at 4.7 GHz with LB on ground, in the band, where the first version put it at 6.3 GHz. The next
-search takes its coils from this model.
+The committed sizing comes from the third recorded `hespeak size` run, which searched each
+coil's w, d and turns and its etching through this model, within the 212.96 um bound on the
+inner diameter ("Sizing run of lna_core"). The coil table below is generated for that sizing.
+L3,4 resonates at 6.9 GHz with LB on ground, inside the band, and the search kept it because in
+the input autotransformer its resonance is part of the match.
 
 Before the search, `tests/cases/study/write_sizing.py` picked the study's coils with
 `spiral.choose`: for a target inductance it takes, over widths of 2 to 12 um in 0.5 um steps,
