@@ -30,8 +30,11 @@ size-smoke` runs it on a fixed small budget at tt and fails unless every arrange
 candidate with each option on and off; CI runs it.
 `make benches` renders the ngspice decks in `benches/` from the Jinja2 templates in
 `hespeak/decks` and `specs/uwb_lna.toml`, with the bias reference at the sizing's rppd length,
-and `make datasheet` runs the benches on the schematic
-at every locked corner and writes doc/datasheet.md from that run's spec table. `make models` rewrites `models/inductors.spice`, the SPICE form of the own coil model, and
+and `make datasheet` runs the rf bench on the schematic
+at every locked corner and writes doc/datasheet.md from that run's spec table. The committed
+datasheet also holds the ip3 runs that it names, one corner to a clone of the checkout so that
+the four half-hour runs go side by side, and, for an etched coil, the same runs with its oxide
+removed. `make models` rewrites `models/inductors.spice`, the SPICE form of the own coil model, and
 `make spiral-report` its coil table in doc/spiral_model.md. `python -m hespeak.spiral_fixture`
 prints the coil model beside the field-solver data in `tests/fixtures/`, which `make fixtures`
 copies from the shared fixtures. `make lock` copies the locked specification into `signoff/`;
