@@ -10,7 +10,7 @@ only a signoff run that ends in SIGNOFF PASS is, and the open items are in `sign
 
 The sizing etches LM, so every figure rests on the etched model's stated equations alone, with no field solver or measurement behind them ("Own spiral model for the kit's coils", section "Substrate etching"). Where the runs cover both ends of the model's bracket, each end has its own table.
 
-At commit 6067cc5 with uncommitted changes, with signoff 1.6c.
+At commit 9616e9e, with signoff 1.6c.
 
 ## LM's oxide kept under the cavity (the sizing as committed)
 
