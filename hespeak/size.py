@@ -232,10 +232,10 @@ def report(args, arguments, speed, phases, records, front, chosen, limits, bound
     lines += ["## Restarts from each arrangement's best point", ""]
     lines += restart_lines(restarts) + [""]
     lines += ["## Options drawn", "",
-              "Built candidates of both phases by arrangement, with how many took each option; a candidate "
+              "Built candidates of every phase by arrangement, with how many took each option; a candidate "
               "whose point the bounds refused is not counted.", ""]
     lines += coverage_table(records, bounds) + [""]
-    lines += ["## Pareto front of both phases", "",
+    lines += ["## Pareto front of every phase", "",
               "| Arrangement | NF max (dB) | S21 min (dB) | IDD (mA) | least margin | binding row |", "|---|---|---|---|---|---|"]
     for record in sorted(front, key=lambda record: -optimise.margin(record.worst, limits)):
         short = optimise.shortfall(record.worst, limits)

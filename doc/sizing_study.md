@@ -375,7 +375,15 @@ of each other in normalised terms, while the current, K, mu and headroom hold. I
 at hot_lowres and 3.61 mA at the crossing, which times 1 + 3 x 0.0333 is 3.97 mA against the
 4 mA constraint, so the current is spent. On the same coil model the second attempt's sizing
 read S21 5.05 dB, S11 -4.06 dB and NF 6.71 dB, so the wider search gained 2.6, 3.6 and 1.1 dB.
-The gate-on-tap arrangement came out no better than the paper order.
+The gate-on-tap arrangement came out no better than the paper order. The run's report was
+written by the code of commit 416c8ba, whose headings of the option and front tables say "both
+phases" where every phase is counted.
+
+IIP3 on the schematic is 3.88 dBm at hot_lowres, the least of three corners, against the -10 dBm
+row (doc/datasheet.md). At tt the bench gave no value, because it refuses IM3 products more than
+1 dB apart and at -30 dBm they came out 1.32 dB apart, at -99.95 and -98.63 dBm, 7 to 11 dB under
+those of the other corners. The row is not measured at tt until a bench that resolves such small
+products exists.
 
 Etching buys 0.056 of margin in this run, about 0.5 dB of S21, and only at the end of the
 bracket that the search used. With LM's oxide removed under the cavity the same sizing reads
