@@ -218,8 +218,9 @@ Review of the optimiser (R14 to R18)
      - Medium
      - Every device of each arrangement is listed and searched; a make-up coil keeps the output
        network's total inductance.
-     - ``design/lna_bounds.toml`` names each searched device of each arrangement, and drc and
-       lvs of the sized cell pass in signoff. The make-up coil is searched as a share of the
+     - ``design/lna_bounds.toml`` names each searched device of each arrangement, and lvs of
+       the sized cell passes in signoff. Its drc passes but for the kit deck's coding of LBE.b2
+       under the etched make-up coil, a 'tool:' row in ``signoff/pending``. The make-up coil is searched as a share of the
        output coil (``tests/test_bounds.py::test_makeup_coil_keeps_the_output_networks_inductance``),
        and signoff's lvs reads it in ``lna_core_options``, a gate-on-tap cell with the make-up
        coil, the two-part bank and an etched coil.

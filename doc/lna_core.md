@@ -118,7 +118,9 @@ the PCell's gate ring on Metal2.
 `signoff run signoff/lna.toml` runs the kit's KLayout DRC deck (main and extra rules) and LVS on
 the cell; signoff uses the kit's KLayout deck for LVS because the cell holds coils. The fault
 `tests/faults/cascode_gate_open.patch` removes the gate connection of M2 from the layout code and
-must make lvs fail, which the same run checks.
+must make lvs fail, which the same run checks. LVS passes. DRC flags one thing, LBE.b2 under
+the etched make-up coil, because the kit's deck codes the rule as an area under 250,000 um²
+against the 30,000 um² of its message, and the row stays open as a 'tool:' item.
 
 The cell has been simulated on its schematic with the own coil model, on the rf and ip3 benches
 ("Benches of lna_core") and in the worst-corner search. The spec rows on an extracted netlist
