@@ -249,3 +249,39 @@ def test_spec_values_reach_the_deck():
     assert "LLEAD SUPPLY VDD 1e-09" in deck
     assert "z0 50" in deck
     assert "noise v(RFOUT) VP1 lin 50 3.1e+09 7.92e+09 1" in deck
+
+
+# sign-off form of the two-tone bench
+
+def cards(text):
+    return [line.split() for line in text.splitlines() if line and line[0] not in "*.+" and not line.startswith(" ")]
+
+
+def test_signoff_form_holds_vb_behind_rb_and_never_the_gate():
+    spec = specification.load()
+    deck = cards(decks.render("ip3", spec, "."))
+    cell = next(card for card in deck if card[0].upper() == "X1")
+    hold = [card for card in deck if card[0].upper().startswith("V") and card[1:3] == [cell[3], "0"]]
+    assert cell[-1] == "lna_core" and cell[3] == "VB"
+    assert [card[0] for card in hold] == ["VHOLD"]
+    assert not any(card[0].upper().startswith("V") and "RFIN" in card[1:3] for card in deck)
+
+
+def test_signoff_form_keeps_the_reference_off_vb():
+    spec = specification.load()
+    deck = cards(decks.render("ip3", spec, "."))
+    reference = next(card for card in deck if card[0].upper() == "XREF")
+    assert reference[1] != "VB" and reference[2] != "VDD"
+
+
+def test_signoff_form_reads_vb_from_the_reference_first():
+    text = decks.render("ip3", specification.load(), ".")
+    control = text[text.index(".control"):]
+    assert control.index("op\n") < control.index("alterparam vbhold") < control.index("tran ")
+
+
+def test_fine_form_keeps_the_reference_on_vb():
+    deck = cards(decks.render("ip3_fine", specification.load(), "."))
+    reference = next(card for card in deck if card[0].upper() == "XREF")
+    assert reference[1] == "VB"
+    assert not any(card[0].upper() == "VHOLD" for card in deck)

@@ -13,7 +13,7 @@ from ..sizing import SizingError
 from ..sizing import load as load_sizing
 
 HERE = Path(__file__).resolve().parent
-BENCHES = ("rf", "ip3")
+BENCHES = ("rf", "ip3", "ip3_fine")
 
 # The benches bias lna_core from the study's constant-gm reference, written beside each deck
 # with the sizing's rppd length.
@@ -32,6 +32,9 @@ STEPS_PER_PERIOD = 30
 # linearize then interpolates uneven steps into products next to the IM3 bins. A quarter
 # of the output step keeps every step at the largest.
 SUBSTEPS = 4
+# Settling of the sign-off form, which starts from the operating point with VB held. 35 ns
+# settled every node at tt.
+SIGNOFF_SETTLE_S = 50e-9
 
 
 def tone_emf(level_dbm, z0):
@@ -90,6 +93,8 @@ def context(spec, deck_folder):
         "tmax": f"{two_tone_step(spec) / SUBSTEPS:.12g}",
         "settle": f"{spec.settle_s:.12g}",
         "tstop": f"{spec.settle_s + spec.record_s:.12g}",
+        "settle_signoff": f"{SIGNOFF_SETTLE_S:.12g}",
+        "tstop_signoff": f"{SIGNOFF_SETTLE_S + spec.record_s:.12g}",
         "files": twotone.FILES,
     }
 

@@ -39,8 +39,16 @@ run then fails.
 
 Two tones at 6.5 and 6.501 GHz, each at the stated available power behind 50 ohm, drive RFIN,
 and RFOUT is loaded by 50 ohm. The deck runs two transients, at -30 and -25 dBm a tone, each
-settling for 300 ns and then recording exactly 1 us, so that every tone and IM3 product sits in
-its own 1 MHz bin. The time step is capped at 1.25 ps and reltol is 1e-5. The post script takes
+recording exactly 1 us after settling, so that every tone and IM3 product sits in its own 1 MHz
+bin. The time step is capped at 1.25 ps and reltol is 1e-5.
+
+The bench comes in two forms. The fine form (`benches/ip3_fine.sp`) keeps the constant-gm
+reference in circuit and settles for 300 ns. The sign-off form (`benches/ip3.sp`, the bench that
+signoff runs) first solves the operating point with the reference on its own supply, then holds
+VB at that voltage with a DC source, switches the reference off and settles for 50 ns. The
+source drives VB, which sits behind RB, so it never loads M1's gate or the RF input
+(`tests/test_rf_bench.py`). On the schematic at slow_hot the step stays at the 1.25 ps cap in
+both forms, so the sign-off form saves the settling and little else. The post script takes
 the FFT of each record and computes
 
 IIP3 = P_in + (P_fund - P_IM3)/2
