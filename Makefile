@@ -21,7 +21,7 @@ SIZING := design/lna_sizing.toml
 # second sign-off cell: the arrangement and parts that the committed sizing leaves out
 OPTIONS := tests/cases/sizing_options.toml
 
-.PHONY: all netlist layout benches datasheet size size-smoke signoff test review study study-search models spiral-report pex-venv lock fixtures check-lbe clean
+.PHONY: all netlist layout extract benches datasheet size size-smoke signoff test review study study-search models spiral-report pex-venv lock fixtures check-lbe clean
 
 all: netlist layout signoff
 
@@ -61,6 +61,11 @@ layout:
 
 signoff: netlist layout $(VENV)/installed
 	signoff run signoff/lna.toml
+
+# post-layout netlist of lna_core from KLayout-PEX (2.5D, RC), with the schematic's device calls
+extract: layout $(VENV)/installed $(PEXVENV)/installed
+	$(PY) -m hespeak.extract $(SIZING) build/gds/lna_core.gds build/extracted/lna_core.spice \
+		--work build/extracted/work --kpex $(PEXVENV)/bin/kpex
 
 # LBE (substrate etching) under exactly the coils that the sizing marks as etched
 check-lbe: layout $(VENV)/installed
