@@ -16,7 +16,7 @@ def problems(case):
 
 
 # netlists that pass
-@pytest.mark.parametrize("case", ["good", "good_dotted"])
+@pytest.mark.parametrize("case", ["good", "good_dotted", "good_renamed_pieces"])
 def test_good_case_passes(case):
     result = check(CASES / f"{case}.spice")
 
@@ -62,7 +62,7 @@ def test_fault_case_fails(case, message):
 def test_fault_cases_say_what_they_carry():
     cases = sorted(CASES.glob("*.spice"))
 
-    assert len(cases) == 14
+    assert len(cases) == 15
     for case in cases:
         first = case.read_text(encoding="utf-8").splitlines()[0]
         assert first.startswith("* Deliberate test case: ") == (not case.stem.startswith("good")), case.name

@@ -202,7 +202,31 @@ def rfmode_problems(devices):
     return problems
 
 
-def cascode_pair(devices):
+def wiring(elements):
+    """Net of a node: the pieces that parasitic resistors join, found by union over R elements.
+
+    The extraction renames only one piece of a split net after the schematic, so the others
+    carry the extractor's own names and are joined to it by the wiring resistors alone.
+    """
+    parent = {}
+
+    def root(node):
+        node = base_net(node)
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for element in elements:
+        if element.name[0].upper() == "R":
+            first, second = (root(node) for node in element.nodes[:2])
+            if first != second:
+                parent[max(first, second)] = min(first, second)
+    return root
+
+
+def cascode_pair(devices, net=base_net):
     """M1 and M2 of the cascode by how they are wired, or a reason why they cannot be told."""
     if len(devices) != 2:
         names = ", ".join(device.name for device in devices) or "none"
@@ -212,7 +236,7 @@ def cascode_pair(devices):
     if wrong:
         return None, None, f"{_describe(wrong[0])} has {len(wrong[0].nodes)} terminals; {NMOS} has d g s b"
 
-    on_supply = [device for device in devices if base_net(device.nodes[1]) == SUPPLY]
+    on_supply = [device for device in devices if net(device.nodes[1]) == net(SUPPLY)]
     if len(on_supply) != 1:
         gates = ", ".join(f"{device.name} on {device.nodes[1]}" for device in devices)
         return None, None, (f"{len(on_supply)} of the {NMOS} instances have the gate on {SUPPLY} ({gates}); "
@@ -220,7 +244,7 @@ def cascode_pair(devices):
     m2 = on_supply[0]
     m1 = next(device for device in devices if device is not m2)
 
-    if base_net(m1.nodes[0]) != base_net(m2.nodes[2]):
+    if net(m1.nodes[0]) != net(m2.nodes[2]):
         return None, None, (f"the drain of {m1.name} ({m1.nodes[0]}) and the source of {m2.name} "
                             f"({m2.nodes[2]}) are on different nets, so they are no cascode")
     return m1, m2, None
@@ -242,7 +266,8 @@ def check(netlist_path):
     problems += rfmode_problems(devices)
 
     # which is M1
-    m1, m2, reason = cascode_pair(devices)
+    net = wiring(cell.elements)
+    m1, m2, reason = cascode_pair(devices, net)
     if reason:
         problems.append(f"cannot tell M1 from M2: {reason}")
 
@@ -250,18 +275,18 @@ def check(netlist_path):
     resistors = {}
     for element in cell.elements:
         if element.name[0].upper() == "R":
-            for net in {base_net(node) for node in element.nodes}:
-                resistors[net] = resistors.get(net, 0) + 1
+            for name in {net(node) for node in element.nodes}:
+                resistors[name] = resistors.get(name, 0) + 1
 
     wanted = [(INPUT, INPUT)]
     if m1 is not None:
         wanted += [(f"the gate net of {m1.name}", base_net(m1.nodes[1])),
                    (f"the source net of {m1.name}", base_net(m1.nodes[2]))]
     found = {}
-    for role, net in wanted:
-        found[net] = resistors.get(net, 0)
-        if not found[net]:
-            named = role if role == net else f"{role}, {net},"
+    for role, name in wanted:
+        found[name] = resistors.get(net(name), 0)
+        if not found[name]:
+            named = role if role == name else f"{role}, {name},"
             problems.append(f"{named} holds no parasitic resistor; extraction must run in RC mode")
 
     return Result(m1.name if m1 else None, m2.name if m2 else None, found, len(cell.elements), problems)

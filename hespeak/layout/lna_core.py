@@ -100,8 +100,13 @@ class Rfnmos:
         canvas = self.canvas
         canvas.metal(3, left, self.y + 0.05, right, self.strip(0)[1])
         canvas.metal(2, left - 0.05, self.y + 0.05, right + 0.05, self.y + 0.33)
-        canvas.box(VIA2, left + 0.06, self.y + 0.095, left + 0.25, self.y + 0.285)
-        canvas.box(VIA1, right - 0.25, self.y + 0.095, right - 0.06, self.y + 0.285)
+        # one row of cuts across the bar; the strap is too low for the cut helper's enclosure
+        count = max(1, int((right - left - 0.12 + 0.29) // 0.48))
+        start = snap(left + (right - left - (count * 0.48 - 0.29)) / 2)
+        for index in range(count):
+            cut = start + index * 0.48
+            canvas.box(VIA2, cut, self.y + 0.095, cut + 0.19, self.y + 0.285)
+            canvas.box(VIA1, cut, self.y + 0.095, cut + 0.19, self.y + 0.285)
 
     def tie_below(self, side_bottom, side_top):
         """Metal2 strap from the guard ring's bottom side down to a Metal1 ring side below it."""
@@ -427,7 +432,8 @@ def draw(sizing, cell="lna_core"):
         ground = input_leads["LA"][1]
         rail_left = snap(min(rail_left, ground.left - 2.0))
     ptap(canvas, rail_left, rail_y, snap(bypass_bottom.right + 2.0 - rail_left), 2.0)
-    canvas.metal(1, ring.left, rail_y + 1.0, ring.left + 1.0, ring.bottom + 0.5)
+    # M1's source current returns this way, so the strap is stacked three metals high
+    canvas.stack(1, 3, ring.left - 3.0, rail_y + 1.0, ring.left + 1.0, ring.bottom + 0.5)
     canvas.metal(1, damp_bottom.left, rail_y + 1.0, damp_bottom.right, damp_bottom.top)
     canvas.label(1, "VSS", rail_left + 0.5, rail_y + 0.3, rail_left + 3.0, rail_y + 1.7)
 
