@@ -21,7 +21,7 @@ SIZING := design/lna_sizing.toml
 # second sign-off cell: the arrangement and parts that the committed sizing leaves out
 OPTIONS := tests/cases/sizing_options.toml
 
-.PHONY: all netlist layout extract benches datasheet size size-smoke signoff test review study study-search models spiral-report pex-venv lock fixtures check-lbe clean
+.PHONY: all netlist layout extract check-extracted benches datasheet size size-smoke signoff test review study study-search models spiral-report pex-venv lock fixtures check-lbe clean
 
 all: netlist layout signoff
 
@@ -66,6 +66,10 @@ signoff: netlist layout $(VENV)/installed
 extract: layout $(VENV)/installed $(PEXVENV)/installed
 	$(PY) -m hespeak.extract $(SIZING) build/gds/lna_core.gds build/extracted/lna_core.spice \
 		--work build/extracted/work --kpex $(PEXVENV)/bin/kpex
+
+# rfmode=1 on M1 and M2 and wiring resistors on RFIN, the gate net and M1's source
+check-extracted: extract
+	$(PY) -m hespeak.checks.extracted build/extracted/lna_core.spice
 
 # LBE (substrate etching) under exactly the coils that the sizing marks as etched
 check-lbe: layout $(VENV)/installed

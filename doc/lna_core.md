@@ -122,6 +122,15 @@ must make lvs fail, which the same run checks. LVS passes. DRC flags one thing, 
 the etched make-up coil, because the kit's deck codes the rule as an area under 250,000 um²
 against the 30,000 um² of its message, and the row stays open as a 'tool:' item.
 
+`make extract` runs KLayout-PEX (2.5D, RC) on the layout and writes
+`build/extracted/lna_core.spice`, in which the coils stay the kit's `inductor2` and `inductor3`
+with the schematic's geometry and etched choice, so the own coil model applies, and M1 and M2
+carry rfmode=1. The coil PCells carry the kit's no-extraction markers, so their metal adds no
+wiring parasitics. `make check-extracted` then checks the devices' rfmode and the wiring
+resistors on RFIN, the gate net and M1's source, and CI runs both. On the committed layout
+`make extract` gives 29.5 ohm from M1's source to VSS through the wiring, which degenerates M1 and
+costs most of the gain and current. That figure is an open item in `signoff/pending`.
+
 The cell has been simulated on its schematic with the own coil model, on the rf and ip3 benches
 ("Benches of lna_core") and in the worst-corner search. The spec rows on an extracted netlist
 are open items in `signoff/pending`.
