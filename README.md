@@ -17,7 +17,9 @@ On a fresh machine two commands do everything:
     make        # netlist and layout from source, then signoff
     make test   # the unit tests, in a virtual environment under build/
 
-`make netlist`, `make layout` and `make signoff` run one step each. A coil marked `etched = true`
+`make netlist`, `make layout` and `make signoff` run one step each. `make extract` writes the
+KLayout-PEX netlist of lna_core to `build/extracted/lna_core.spice`, and `make check-extracted`
+checks its devices and input nets; CI runs both. A coil marked `etched = true`
 in the sizing gets the kit's substrate etching (LBE), which the kit's LVS does not see, so
 `make check-lbe` checks that LBE lies under exactly those coils. `make review` reruns the
 ideal-coil study benches behind "Study benches for two design-review cases" (doc/review_cases.md).
