@@ -272,6 +272,28 @@ Review of the third sizing attempt's plan (R19 to R24)
        spiral model for the kit's coils". The second calculation checks only the oxide
        capacitance, so the search stays within 1.5 times the fixture's largest inner diameter
        (212.96 um), and ``tests/test_bounds.py`` refuses a bound of 212.97 um.
+   * - R21, two-tone sign-off form too slow for CI
+     - With VB on a DC source a corner still takes minutes on the schematic, and an extracted
+       netlist multiplies that, while CI has 60 minutes on two cores.
+     - High
+     - The sign-off form holds VB at the corner's own reference output and settles for 50 ns.
+       The extracted netlist is still to be reduced until a corner runs in 480 s on one core.
+     - Open: the per-corner run time in the CI log stands once signoff names the extracted
+       netlist (``lna:pex:lna_core``).
+   * - R22, the DC source's node
+     - A DC source on M1's gate would short the RF input, and lna_top has no VB pin.
+     - Medium
+     - The sign-off form's source drives VB, behind RB, and the reference runs on its own
+       supply node for the first .op.
+     - ``tests/test_rf_bench.py::test_signoff_form_holds_vb_behind_rb_and_never_the_gate`` and
+       ``::test_signoff_form_keeps_the_reference_off_vb``.
+   * - R23, agreement of the two forms
+     - A sign-off reading just inside the iip3 row could be a miss in the fine form.
+     - Medium
+     - The forms are compared on the extracted netlist at the corner with the least IIP3
+       margin, and the measured disagreement tightens the bar through ``[limits]``.
+     - Open: no comparison on an extracted netlist has run yet, and ``signoff/lna.toml`` has no
+       ``[limits]`` entry.
    * - R24, M1 as three instances
      - Both recorded attempts drew M1 as three six-finger instances, a device of 18 fingers with
        a third of the kit's fixed gate resistance.

@@ -47,8 +47,10 @@ reference in circuit and settles for 300 ns. The sign-off form (`benches/ip3.sp`
 signoff runs) first solves the operating point with the reference on its own supply, then holds
 VB at that voltage with a DC source, switches the reference off and settles for 50 ns. The
 source drives VB, which sits behind RB, so it never loads M1's gate or the RF input
-(`tests/test_rf_bench.py`). On the schematic at slow_hot the step stays at the 1.25 ps cap in
-both forms, so the sign-off form saves the settling and little else. The post script takes
+(`tests/test_rf_bench.py`). On the schematic at slow_hot the sign-off form's first transient
+kept the step at the 1.25 ps cap (840,058 time points in 1.05 us, 755 s on one core with other
+runs on the machine, `signoff sim signoff/lna.toml ip3 --schematic --corner slow_hot`), so it
+saves the settling and little else. The post script takes
 the FFT of each record and computes
 
 IIP3 = P_in + (P_fund - P_IM3)/2
