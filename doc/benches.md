@@ -50,7 +50,8 @@ source drives VB, which sits behind RB, so it never loads M1's gate or the RF in
 (`tests/test_rf_bench.py`). On the schematic at slow_hot the sign-off form's first transient
 kept the step at the 1.25 ps cap (840,058 time points in 1.05 us, 755 s on one core with other
 runs on the machine, `signoff sim signoff/lna.toml ip3 --schematic --corner slow_hot`), so it
-saves the settling and little else. The post script takes
+saves the settling and little else. That run took 1,514 s for both levels and read IIP3 5.08 dBm,
+against 5.10 dBm and 2,038 s for the fine form at the same corner (doc/datasheet.md). The post script takes
 the FFT of each record and computes
 
 IIP3 = P_in + (P_fund - P_IM3)/2
