@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 from .sizing import load
+from .spiral_report import COILS
 
 HEADER = """# lna_core datasheet
 
@@ -22,7 +23,7 @@ the block description "lna_core". Each row gives the worst value over the corner
 locked corners unless the run names one, and Where gives that corner. Nothing here is signed off:
 only a signoff run that ends in SIGNOFF PASS is, and the open items are in `signoff/pending`.
 
-{runs}{etched}At commit {commit}{dirty}, with {version}.
+{etched}At commit {commit}{dirty}, with {version}.
 
 """
 
@@ -51,16 +52,16 @@ def read_table(path):
 
 
 SIZING = Path(__file__).resolve().parent.parent / "design" / "lna_sizing.toml"
-COILS = {"lpad": "LPAD", "l34": "L3,4", "lm": "LM", "l12": "L1,2", "ll": "LL"}
 
 
 def etched_note(path):
     """The paragraph that a sizing with etched coils needs, or nothing."""
     sizing = load(path)
-    etched = [label for name, label in COILS.items() if getattr(sizing, name) is not None and getattr(sizing, name).etched]
+    etched = [f"{label} ({name})" for name, _, label in COILS
+              if getattr(sizing, name) is not None and getattr(sizing, name).etched]
     if not etched:
         return ""
-    return (f"The sizing etches {' and '.join(etched)}, so every figure rests on the etched model's stated equations "
+    return (f"Etched coils: {', '.join(etched)}. Every figure rests on the etched model's stated equations "
             "alone, with no field solver or measurement behind them (\"Own spiral model for the kit's coils\", "
             "section \"Substrate etching\"). Where the runs cover both ends of the model's bracket, each end has "
             "its own table.\n\n")
@@ -99,6 +100,7 @@ def main(argv=None):
     try:
         sections = sections_of(argv[1:])
         tables = [(title, runs, [row for _, table in runs for row in read_table(table)]) for title, runs in sections]
+        etched = etched_note(SIZING)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -109,9 +111,8 @@ def main(argv=None):
             body += [f"## {title}", ""]
         body += [f"Run: `{command}`." for command, _ in runs] + [""]
         body += [TABLE_HEAD, "|---|---|---|---|---|---|---|---|", *rows, ""]
-    text = HEADER.format(runs="", etched=etched_note(SIZING), commit=commit, dirty=dirty, version=version)
-    output.write_text(text + "\n".join(body),
-                      encoding="utf-8")
+    text = HEADER.format(etched=etched, commit=commit, dirty=dirty, version=version)
+    output.write_text(text + "\n".join(body), encoding="utf-8")
     print(f"wrote {output}")
     return 0
 

@@ -52,5 +52,5 @@ def test_etched_sizing_gets_its_note_and_a_plain_one_none():
     from pathlib import Path
 
     cases = Path(__file__).resolve().parent / "cases"
-    assert "The sizing etches L3,4, so every figure" in datasheet.etched_note(cases / "sizing_etched.toml")
+    assert "Etched coils: L3,4 (l34). Every figure" in datasheet.etched_note(cases / "sizing_etched.toml")
     assert datasheet.etched_note(cases / "sizing_good.toml") == ""

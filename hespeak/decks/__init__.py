@@ -32,8 +32,7 @@ STEPS_PER_PERIOD = 30
 # linearize then interpolates uneven steps into products next to the IM3 bins. A quarter
 # of the output step keeps every step at the largest.
 SUBSTEPS = 4
-# Settling of the sign-off form, which starts from the operating point with VB held. 35 ns
-# settled every node at tt.
+# settling of the sign-off form, which starts from the operating point with VB held
 SIGNOFF_SETTLE_S = 50e-9
 
 

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from .geometry import METAL, VIA1, VIA2, Canvas, instance_box, instance_pins, instance_ring, instance_texts, snap, um
+from .geometry import CUTS, METAL, VIA1, VIA2, Canvas, instance_box, instance_pins, instance_ring, instance_texts, snap, um
 
 TM1_PIN = (126, 2)
 TM2_PIN = (134, 2)
@@ -101,12 +101,13 @@ class Rfnmos:
         canvas.metal(3, left, self.y + 0.05, right, self.strip(0)[1])
         canvas.metal(2, left - 0.05, self.y + 0.05, right + 0.05, self.y + 0.33)
         # one row of cuts across the bar; the strap is too low for the cut helper's enclosure
-        count = max(1, int((right - left - 0.12 + 0.29) // 0.48))
-        start = snap(left + (right - left - (count * 0.48 - 0.29)) / 2)
+        _, size, space, _, _ = CUTS[1]
+        count = max(1, int((right - left - 0.12 + space) // (size + space)))
+        start = snap(left + (right - left - (count * (size + space) - space)) / 2)
         for index in range(count):
-            cut = start + index * 0.48
-            canvas.box(VIA2, cut, self.y + 0.095, cut + 0.19, self.y + 0.285)
-            canvas.box(VIA1, cut, self.y + 0.095, cut + 0.19, self.y + 0.285)
+            cut = start + index * (size + space)
+            canvas.box(VIA2, cut, self.y + 0.095, cut + size, self.y + 0.095 + size)
+            canvas.box(VIA1, cut, self.y + 0.095, cut + size, self.y + 0.095 + size)
 
     def tie_below(self, side_bottom, side_top):
         """Metal2 strap from the guard ring's bottom side down to a Metal1 ring side below it."""
