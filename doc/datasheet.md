@@ -8,9 +8,9 @@ the block description "lna_core". Each row gives the worst value over the corner
 locked corners unless the run names one, and Where gives that corner. Nothing here is signed off:
 only a signoff run that ends in SIGNOFF PASS is, and the open items are in `signoff/pending`.
 
-The sizing etches LM, so every figure rests on the etched model's stated equations alone, with no field solver or measurement behind them ("Own spiral model for the kit's coils", section "Substrate etching"). Where the runs cover both ends of the model's bracket, each end has its own table.
+Etched coils: make-up coil (lm). Every figure rests on the etched model's stated equations alone, with no field solver or measurement behind them ("Own spiral model for the kit's coils", section "Substrate etching"). Where the runs cover both ends of the model's bracket, each end has its own table.
 
-At commit 9616e9e, with signoff 1.6c.
+At commit 7df4866, with signoff 1.6c.
 
 ## LM's oxide kept under the cavity (the sizing as committed)
 
