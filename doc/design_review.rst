@@ -304,3 +304,10 @@ Review of the third sizing attempt's plan (R19 to R24)
        ``::test_finger_count_other_than_six_is_refused``,
        ``tests/test_netlist.py::test_m1_is_one_six_finger_device``, and lvs of ``lna_core`` and
        ``lna_core_options`` in signoff.
+   * - R25, document claims
+     - The datasheet gave schematic figures alone, named neither lead nor ground, and CBYP was
+       said to hold VDD low.
+     - Medium
+     - The datasheet and block description name the extracted miss, the supply lead and the port
+       ground.
+     - ``signoff/pending``

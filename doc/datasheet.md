@@ -8,6 +8,13 @@ the block description "lna_core". Each row gives the worst value over the corner
 locked corners unless the run names one, and Where gives that corner. Nothing here is signed off:
 only a signoff run that ends in SIGNOFF PASS is, and the open items are in `signoff/pending`.
 
+The figures below are the schematic's. The layout's extracted netlist misses S21 and NF by far
+more, with S21 -2.98 dB and NF 10.07 dB at tt, so the block as drawn attenuates. S11 misses there
+too.
+
+Every run feeds VDD through the 1 nH supply lead, and VSS is the ground of both ports, with no
+lead. The S21 ripple depends on the supply lead, and with no lead it misses the 2.1 dB limit.
+
 Etched coils: make-up coil (lm). Every figure rests on the etched model's stated equations alone, with no field solver or measurement behind them ("Own spiral model for the kit's coils", section "Substrate etching"). Where the runs cover both ends of the model's bracket, each end has its own table.
 
 At commit 7df4866, with signoff 1.6c.

@@ -15,9 +15,9 @@ tap. M1 is one device of six gate fingers, and so is M2, the cascode with its ga
 MIM (CDRAIN) trims the capacitance at M2's drain. The drain of M2 drives the output T-coil L1,2,
 whose centre tap returns to VDD through the series peaking coil LL (`inductor2`). RFOUT is taken
 from the far end of L1,2 through COUT. M1's gate is biased from VB through the rhigh resistor RB.
-The VDD decoupling has two parts. An undamped MIM (CBYP) holds VDD low across the band, and a bank
-of larger MIMs reaches VSS through a small rppd (RDEC) that damps the bank's resonance with the
-supply lead below the band.
+The VDD decoupling has two parts. An undamped MIM (CBYP) lowers VDD's impedance in band, but VDD is
+no RF ground there, so the supply lead shapes S21. A bank of larger MIMs reaches VSS through a
+small rppd (RDEC) that damps the bank's resonance with the supply lead below the band.
 
 Because the kit's `inductor3` is symmetric, the sizing may put a make-up coil LM (`inductor2`) in
 series between M2's drain and L1,2 when it wants unequal halves. LM takes a share of the output
@@ -49,7 +49,7 @@ lvs reads every part the search can choose.
 | RFOUT | Metal5 | RF output, DC-free through COUT |
 | VB | Metal1 | gate bias of M1, through RB |
 | VDD | TopMetal1, TopMetal2 bus | 1.2 V supply |
-| VSS | Metal1 on the substrate-tie rail | ground and substrate |
+| VSS | Metal1 on the substrate-tie rail | ground and substrate, and the ground of both RF ports. The K and mu rows hold with no inductance between VSS and the ports' ground. A ground lead can make the block only conditionally stable (K below 1). |
 
 ## Devices
 
