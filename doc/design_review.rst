@@ -308,6 +308,5 @@ Review of the third sizing attempt's plan (R19 to R24)
      - The datasheet gave schematic figures alone, named neither lead nor ground, and CBYP was
        said to hold VDD low.
      - Medium
-     - The datasheet and block description name the extracted miss, the supply lead and the port
-       ground.
-     - ``signoff/pending``
+     - The datasheet and block description name the extracted miss, supply lead and port ground.
+     - ``lna:spec:s21_min``, ``lna:spec:s11_max``, ``lna:spec:nf_max``
